@@ -1,0 +1,30 @@
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIGS := $(wildcard signoff/*.toml)
+BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
+CORNER ?= typical
+
+.PHONY: all netlists test signoff blocks clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(dir $@) --netlist_filename $(notdir $@) $< > $@.log 2>&1
+	@grep -q '^\.subckt $*' $@ || { cat $@.log; echo "no .subckt $* in $@"; exit 1; }
+
+test: netlists
+	python3 -m pytest -q tests
+
+blocks: netlists
+	@for deck in $(BLOCK_BENCHES); do echo "== $$deck ($(CORNER))"; scripts/blockbench.sh $$deck $(CORNER) || exit 1; done
+
+signoff: netlists
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

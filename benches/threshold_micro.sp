@@ -1,0 +1,31 @@
+* threshold_micro: falling and rising thresholds, micropower mode, from two DC sweeps
+.include ../spice/polder_watch.spice
+
+* FIXTURE
+vvdd vdd 0 {vdd}
+vrail rail_source 0 1.13
+rrail rail_source rail 2
+vvref vref_source 0 0.8
+rvref vref_source vref 1k
+iiref 0 iref 1u
+vfast fast_source 0 0
+rfast fast_source fast 100
+creset reset 0 50f
+xdut vdd 0 rail vref iref fast reset polder_watch
+
+.control
+save v(rail) v(reset) v(vdd)
+
+* Each sweep starts where only one state exists, so the latched branch is followed to its fold.
+dc vrail 1.13 1.05 -0.2m
+let half = v(vdd)[0] / 2
+set half = $&half
+meas dc falling_v find v(rail) when v(reset)=$half rise=1
+
+dc vrail 1.05 1.13 0.2m
+meas dc rising_v find v(rail) when v(reset)=$half fall=1
+
+let hysteresis_mv = (rising_v - dc1.falling_v) * 1000
+echo "hysteresis_mv = $&hysteresis_mv"
+.endc
+.end

@@ -1,0 +1,16 @@
+* preamp: four limiting stages, gain sqrt(e) each
+
+.subckt preamp vdd vss vbp vbn inp inn outp outn
+x1 vdd vss vbp vbn inp inn stage1p stage1n preamp_stage1
+x2 vdd vss vbp vbn stage1p stage1n stage2p stage2n preamp_stage2
+x3 vdd vss vbp vbn stage2p stage2n stage3p stage3n preamp_stage3
+x4 vdd vss vbp vbn stage3p stage3n outp outn preamp_stage4
+
+* WIRE LOADS
+xw1p stage1p vss cparasitic c=3f
+xw1n stage1n vss cparasitic c=3f
+xw2p stage2p vss cparasitic c=3f
+xw2n stage2n vss cparasitic c=3f
+xw3p stage3p vss cparasitic c=3f
+xw3n stage3n vss cparasitic c=3f
+.ends preamp

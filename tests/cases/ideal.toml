@@ -1,0 +1,38 @@
+include = "signoff/polder_watch.limits.toml"
+
+[library]
+cells = ["divider", "bias", "preamp_stage1", "preamp_stage2", "preamp_stage3", "preamp_stage4", "comparator", "output_driver"]
+schematic = "tests/cases/ideal/{cell}.spice"
+
+[spice]
+options = "method=gear reltol=1e-4"
+
+[[bench]]
+name = "threshold_fast"
+deck = "benches/threshold_fast.sp"
+
+[[bench]]
+name = "threshold_micro"
+deck = "benches/threshold_micro.sp"
+
+[[bench]]
+name = "response_fast"
+deck = "benches/response_fast.sp"
+
+[[bench]]
+name = "response_micro"
+deck = "benches/response_micro.sp"
+
+[[bench]]
+name = "idle_current"
+deck = "benches/idle_current.sp"
+
+[[bench]]
+name = "ripple"
+deck = "benches/ripple.sp"
+# Both lie far below their limits on a sound detector.
+as_printed = ["threshold_shift_mv", "reset_peak_v"]
+
+[[bench]]
+name = "function"
+deck = "benches/function.sp"

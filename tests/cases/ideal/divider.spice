@@ -1,0 +1,12 @@
+* Ideal divider for bench tests: exact ratio, exactly compensated, hysteresis switch and release kick
+.subckt divider rail tap hyst hystb vss
+rtop rail tap 2.1meg
+rbottom tap h 5.6meg
+rhyst h vss 400k
+ctop rail tap 1.8p
+cbottom tap h 0.675p
+chyst h vss 9.45p
+ckick hystb h 0.166p
+sswitch h vss hyst vss switch
+.model switch sw vt=1.5 vh=0.1 ron=1 roff=1e12
+.ends divider

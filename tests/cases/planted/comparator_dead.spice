@@ -1,0 +1,4 @@
+* Deliberate test bug: Comparator whose output never rises, as with iref missing
+.subckt comparator vdd vss vbp inp inn out
+rout out vss 1k
+.ends comparator

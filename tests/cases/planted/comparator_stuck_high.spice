@@ -1,0 +1,4 @@
+* Deliberate test bug: Comparator whose output never falls
+.subckt comparator vdd vss vbp inp inn out
+bout out vss v = v(vdd)
+.ends comparator

@@ -1,0 +1,112 @@
+"""The benches' own measurements, run by signoff sim on ideal stand-in cells whose answers are known."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def configuration(name, planted=()):
+    """The ideal stand-ins, with some cells swapped for planted ones: (cell, file stem) pairs."""
+    text = (CASES / "ideal.toml").read_text()
+    for cell, stem in planted:
+        text += f'\n[[cell]]\nname = "{cell}"\nschematic = "tests/cases/planted/{stem}.spice"\n'
+    path = ROOT / "build" / "tests" / f"{name}.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path.relative_to(ROOT)
+
+
+def simulate(bench, name="ideal", planted=()):
+    """(exit code, {figure: value}) of one bench at the typical corner, read from the line that signoff sim prints first."""
+    done = subprocess.run(["signoff", "sim", str(configuration(name, planted)), bench, "--corner", "typical", "--samples", "0"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=600)
+    first = (done.stdout.splitlines() or [""])[0]
+    figures = {}
+    if first.startswith(f"{bench} typical") and ":" in first:
+        for key, value in re.findall(r"(\w+)=([-+]?\d+(?:\.\d*)?(?:e[-+]?\d+)?)(?=, |$)", first.partition(": ")[2]):
+            figures[key] = float(value)
+    return done.returncode, figures
+
+
+# THRESHOLDS
+@pytest.mark.parametrize("bench", ["threshold_fast", "threshold_micro"])
+def test_thresholds_of_an_exact_divider(bench):
+    code, figures = simulate(bench)
+    assert code == 0
+    assert figures["falling_v"] == pytest.approx(0.80 * 81 / 60, abs=0.3e-3)
+    assert figures["rising_v"] == pytest.approx(0.80 * 77 / 56, abs=0.3e-3)
+    assert figures["hysteresis_mv"] == pytest.approx(20.0, abs=0.5)
+
+
+# RESPONSE
+@pytest.mark.parametrize("bench", ["response_fast", "response_micro"])
+def test_response_of_a_five_nanosecond_driver(bench):
+    code, figures = simulate(bench)
+    assert code == 0
+    # 5 ns of line, and four 50 ps stage lags
+    assert 5.0 < figures["delay_ns"] < 5.4
+
+
+# CURRENT
+def test_currents_of_fixed_loads():
+    code, figures = simulate("idle_current")
+    assert code == 0
+    divider = 1.2 / 8.1
+    assert figures["divider_ua"] == pytest.approx(divider, rel=0.005)
+    assert figures["fast_ua"] == pytest.approx(100 + divider, rel=0.005)
+    assert figures["micro_ua"] == pytest.approx(2 + divider, rel=0.005)
+
+
+@pytest.mark.parametrize("planted", ["comparator_dead", "comparator_stuck_high"])
+def test_currents_of_a_detector_that_never_trips_are_not_printed(planted):
+    code, figures = simulate("idle_current", planted, [("comparator", planted)])
+    assert code != 0
+    assert "fast_ua" not in figures and "micro_ua" not in figures
+
+
+# RIPPLE
+def test_ripple_on_a_clean_detector():
+    code, figures = simulate("ripple")
+    assert code == 0
+    assert figures["threshold_shift_mv"] < 0.3
+    assert figures["reset_peak_v"] < 0.01
+
+
+@pytest.mark.parametrize("planted, low, high", [("preamp_stage1_ripple_plus", 6.2, 7.0), ("preamp_stage1_ripple_minus", 5.75, 6.95)])
+def test_ripple_shift_of_either_sign(planted, low, high):
+    code, figures = simulate("ripple", planted, [("preamp_stage1", planted)])
+    assert code == 0
+    assert low < figures["threshold_shift_mv"] < high
+
+
+def test_ripple_reaching_reset():
+    code, figures = simulate("ripple", "output_driver_ripple", [("output_driver", "output_driver_ripple")])
+    assert code == 0
+    assert figures["reset_peak_v"] == pytest.approx(0.5, abs=0.02)
+
+
+# FUNCTION
+@pytest.mark.parametrize("planted, errors", [(None, 0), ("divider_no_kick", 1), ("comparator_dead", 9), ("comparator_stuck_high", 9)])
+def test_function_errors(planted, errors):
+    cell = {"divider_no_kick": "divider"}.get(planted, "comparator")
+    code, figures = simulate("function", planted or "ideal", [(cell, planted)] if planted else ())
+    assert figures["errors"] == errors
+    assert code == (0 if errors == 0 else 1)
+
+
+# BROKEN INPUT
+def test_garbled_cell_fails():
+    code, figures = simulate("threshold_fast", "comparator_garbled", [("comparator", "comparator_garbled")])
+    assert code != 0
+    assert not figures
+
+
+def test_missing_cell_fails():
+    code, figures = simulate("threshold_fast", "comparator_missing", [("comparator", "comparator_missing")])
+    assert code != 0
+    assert not figures
