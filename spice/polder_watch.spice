@@ -3,14 +3,15 @@
 .include core.spice
 
 .subckt polder_watch vdd vss rail vref iref fast reset
-xdivider rail tap hyst hystb vss divider
+xdivider rail tap hyst hystb vref ref vss divider
 xbias vdd vss iref fast vbp vbn bias
-xcore vdd vss vbp vbn vref tap decision core
+xcore vdd vss vbp vbn ref tap decision core
 xdriver vdd vss decision reset hyst hystb output_driver
 
 * WIRE LOADS
-* The tap's wire is counted in the divider's Cb, so keep it in step with the divider.
+* The tap's wire is counted in the divider's Cb, and ref carries the same load as the tap.
 xwtap tap vss cparasitic c=5f
+xwref ref vss cparasitic c=5f
 xwvref vref vss cparasitic c=10f
 xwvbp vbp vdd cparasitic c=20f
 xwvbn vbn vss cparasitic c=10f

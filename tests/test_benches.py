@@ -77,8 +77,10 @@ def test_ripple_on_a_clean_detector():
     assert figures["reset_peak_v"] < 0.01
 
 
-@pytest.mark.parametrize("planted, low, high", [("preamp_stage1_ripple_plus", 6.2, 7.0), ("preamp_stage1_ripple_minus", 5.75, 6.95)])
-def test_ripple_shift_of_either_sign(planted, low, high):
+# 5 mV at the tap is 6.75 mV at the rail, a little less for the ripple edges
+@pytest.mark.parametrize("planted", ["preamp_stage1_ripple_plus", "preamp_stage1_ripple_minus"])
+def test_ripple_shift_of_either_sign(planted):
+    low, high = 6.3, 7.0
     code, figures = simulate("ripple", planted, [("preamp_stage1", planted)])
     assert code == 0
     assert low < figures["threshold_shift_mv"] < high
@@ -91,12 +93,27 @@ def test_ripple_reaching_reset():
 
 
 # FUNCTION
-@pytest.mark.parametrize("planted, errors", [(None, 0), ("divider_no_kick", 1), ("comparator_dead", 9), ("comparator_stuck_high", 9)])
+# Nine checkpoints expect reset high and nine expect it low, and a stuck reset also fails the release count.
+@pytest.mark.parametrize("planted, errors", [(None, 0), ("divider_no_kick", 1), ("comparator_dead", 10), ("comparator_stuck_high", 10)])
 def test_function_errors(planted, errors):
     cell = {"divider_no_kick": "divider"}.get(planted, "comparator")
     code, figures = simulate("function", planted or "ideal", [(cell, planted)] if planted else ())
     assert figures["errors"] == errors
     assert code == (0 if errors == 0 else 1)
+
+
+# LARGEST GATE VOLTAGE
+def test_largest_gate_voltage_is_the_supply():
+    code, figures = simulate("function")
+    assert code == 0
+    assert figures["vgs_max_v"] == pytest.approx(3.3, abs=0.01)
+
+
+# hyst high by 0.2 V and hystb low by 0.3 V, then the other way round
+@pytest.mark.parametrize("planted", ["output_driver_gate_high", "output_driver_gate_low"])
+def test_largest_gate_voltage_beyond_either_rail(planted):
+    code, figures = simulate("function", planted, [("output_driver", planted)])
+    assert figures["vgs_max_v"] == pytest.approx(3.6, abs=0.01)
 
 
 # BROKEN INPUT

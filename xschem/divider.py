@@ -18,6 +18,11 @@ CB_SIDE = 14.74  # 0.328 pF
 H_KICK_SIDE = 7.20  # 79 fF from hystb into h
 TAP_KICK_SIDE = 2.00  # 6.3 fF from hystb into the tap, the smallest plate
 
+# REFERENCE FILTER (same source impedance as the tap)
+REF_UNITS = 16
+REF_CELLS = 4
+REF_CELL_SIDE = 18.70
+
 # SWITCH
 SWITCH_W = "4u"
 SWITCH_L = "0.6u"
@@ -67,7 +72,8 @@ def schematic():
 
     # PORTS
     for index, (symbol, net) in enumerate((("ipin.sym", "rail"), ("opin.sym", "tap"), ("ipin.sym", "hyst"),
-                                           ("ipin.sym", "hystb"), ("iopin.sym", "vss"))):
+                                           ("ipin.sym", "hystb"), ("ipin.sym", "vref"), ("opin.sym", "ref"),
+                                           ("iopin.sym", "vss"))):
         lines.append(component(symbol, 0, -300 + 20 * index, f"name=p{index + 1} lab={net}"))
 
     # RESISTOR ROW (dummies at both ends)
@@ -91,6 +97,15 @@ def schematic():
     x += PITCH
     capacitor(lines, "CK2", x, 200, "tap", "hystb", TAP_KICK_SIDE)
     x += PITCH
+
+    # REFERENCE FILTER
+    ref_nets = ["vref"] + [f"r{index}" for index in range(1, REF_UNITS)] + ["ref"]
+    resistor(lines, "RD3", 0, 400, "vss", "vss")
+    for index in range(REF_UNITS):
+        resistor(lines, f"RR{index + 1}", PITCH * (index + 1), 400, ref_nets[index], ref_nets[index + 1])
+    resistor(lines, "RD4", PITCH * (REF_UNITS + 1), 400, "vss", "vss")
+    for index in range(REF_CELLS):
+        capacitor(lines, f"CR{index + 1}", PITCH * (REF_UNITS + 3 + index), 400, "ref", "vss", REF_CELL_SIDE)
 
     # HYSTERESIS SWITCH
     x += PITCH

@@ -3,20 +3,22 @@
 .include netlist/divider.spice
 .options method=gear reltol=1e-4
 
-* SUPPLY
+* SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
+vvref vref_source 0 0.8
+rvref vref_source vref 1k
 
 * CURRENT AT 1.2 V (switch open)
 vidle idle 0 1.2
 ridle idle rail_idle 5
-xidle rail_idle tap_idle 0 vdd 0 divider
+xidle rail_idle tap_idle 0 vdd vref ref_idle 0 divider
 * stage-1 stand-in on every tap; held at 270 fF in all cap corners, like the gates it replaces
 xlidle tap_idle 0 cparasitic C={270f/cap_cpara}
 
 * TAP STEP (1.15 V to 1.03 V, 1 ns edge, settled hold before)
 vstep step 0 pwl(0 1.15 20n 1.15 21n 1.03)
 rstep step rail_step 5
-xstep rail_step tap_step 0 vdd 0 divider
+xstep rail_step tap_step 0 vdd vref ref_step 0 divider
 xlstep tap_step 0 cparasitic C={270f/cap_cpara}
 
 * RELEASE (rail at 1.100 V, switch on, then opened)
@@ -27,19 +29,19 @@ rhystb hystb_source hystb 300
 
 vcoupled coupled 0 1.1
 rcoupled coupled rail_coupled 5
-xcoupled rail_coupled tap_coupled hyst hystb 0 divider
+xcoupled rail_coupled tap_coupled hyst hystb vref ref_coupled 0 divider
 xlcoupled tap_coupled 0 cparasitic C={270f/cap_cpara}
 
 * same switch drive, coupling capacitors held at vss
 vplain plain 0 1.1
 rplain plain rail_plain 5
-xplain rail_plain tap_plain hyst 0 0 divider
+xplain rail_plain tap_plain hyst 0 vref ref_plain 0 divider
 xlplain tap_plain 0 cparasitic C={270f/cap_cpara}
 
 * switch held open: the final DC level of the tap
 vfinal final 0 1.1
 rfinal final rail_final 5
-xfinal rail_final tap_final 0 vdd 0 divider
+xfinal rail_final tap_final 0 vdd vref ref_final 0 divider
 xlfinal tap_final 0 cparasitic C={270f/cap_cpara}
 
 * ASSERTION (rail at 1.090 V, switch off, then closed)
@@ -50,21 +52,31 @@ rcloseb closeb_source closeb 300
 
 vshut shut 0 1.09
 rshut shut rail_shut 5
-xshut rail_shut tap_shut close closeb 0 divider
+xshut rail_shut tap_shut close closeb vref ref_shut 0 divider
 xlshut tap_shut 0 cparasitic C={270f/cap_cpara}
 
 vshut_plain shut_plain 0 1.09
 rshut_plain shut_plain rail_shut_plain 5
-xshut_plain rail_shut_plain tap_shut_plain close 0 0 divider
+xshut_plain rail_shut_plain tap_shut_plain close 0 vref ref_shut_plain 0 divider
 xlshut_plain tap_shut_plain 0 cparasitic C={270f/cap_cpara}
 
 vshut_final shut_final 0 1.09
 rshut_final shut_final rail_shut_final 5
-xshut_final rail_shut_final tap_shut_final vdd 0 0 divider
+xshut_final rail_shut_final tap_shut_final vdd 0 vref ref_shut_final 0 divider
 xlshut_final tap_shut_final 0 cparasitic C={270f/cap_cpara}
 
+* KICK MATCH (equal charge into tap and ref)
+vmatch match 0 1.15
+rmatch match rail_match 5
+vkick kick 0 pwl(0 0 100n 0 101n {vdd})
+xmatch rail_match tap_match 0 vdd vref ref_match 0 divider
+xlmatch_tap tap_match 0 cparasitic C={270f/cap_cpara}
+xlmatch_ref ref_match 0 cparasitic C={270f/cap_cpara}
+ckick_tap kick tap_match 10f
+ckick_ref kick ref_match 10f
+
 .control
-save v(vdd) v(hyst) v(close) v(tap_idle) v(tap_step) v(tap_coupled) v(tap_plain) v(tap_final) v(tap_shut) v(tap_shut_plain) v(tap_shut_final) v(xcoupled.h) i(vidle) i(vcoupled)
+save v(vdd) v(hyst) v(tap_match) v(ref_match) v(close) v(tap_idle) v(tap_step) v(tap_coupled) v(tap_plain) v(tap_final) v(tap_shut) v(tap_shut_plain) v(tap_shut_final) v(xcoupled.h) i(vidle) i(vcoupled)
 tran 0.1n 1.1u
 
 * CURRENT
@@ -121,6 +133,18 @@ meas tran assert_uncoupled_error_5ns_mv find shut_plain_error at=$&at_5ns
 meas tran assert_uncoupled_error_100ns_mv find shut_plain_error at=$&at_100ns
 meas tran assert_uncoupled_error_1us_mv find shut_plain_error at=$&at_1us
 
+* KICK MATCH
+meas tran tap_rest find v(tap_match) at=90n
+meas tran ref_rest find v(ref_match) at=90n
+let kick_difference = (v(tap_match) - tap_rest) - (v(ref_match) - ref_rest)
+meas tran tap_kicked find v(tap_match) at=102n
+let tap_kick_mv = (tap_kicked - tap_rest)*1000
+meas tran match_102ns_mv find kick_difference at=102n
+meas tran match_1us_mv find kick_difference at=1u
+let match_102ns_mv = match_102ns_mv*1000
+let match_1us_mv = match_1us_mv*1000
+
+print tap_kick_mv match_102ns_mv match_1us_mv
 print divider_ua divider_falling_v divider_rising_v switch_ron_ohm switch_leak_na tap_step_error_5ns_mv tap_step_error_100ns_mv
 .endc
 .end

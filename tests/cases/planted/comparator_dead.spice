@@ -1,4 +1,5 @@
 * Deliberate test bug: Comparator whose output never rises, as with iref missing
 .subckt comparator vdd vss vbp inp inn out
 rout out vss 1k
+rdecision decision out 1
 .ends comparator

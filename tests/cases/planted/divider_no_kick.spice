@@ -1,5 +1,6 @@
 * Deliberate test bug: Ideal divider without the release kick: h recovers only with the string time constant
-.subckt divider rail tap hyst hystb vss
+.subckt divider rail tap hyst hystb vref ref vss
+rreference vref ref 1
 rtop rail tap 2.1meg
 rbottom tap h 5.6meg
 rhyst h vss 400k

@@ -2,6 +2,7 @@
 .subckt output_driver vdd vss in reset hyst hystb
 tdelay in vss delayed vss z0=1k td=5n
 rterminate delayed vss 1k
+bfirst first vss v = v(vdd) - v(delayed)
 breset reset vss v = v(delayed) + 10 * abs(v(vdd) - 3.3)
 bhyst hyst vss v = v(delayed)
 bhystb hystb vss v = v(vdd) - v(delayed)
