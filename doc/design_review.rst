@@ -82,6 +82,7 @@ case, and says where that run has not been made yet.
      - None within the specification's supply range. Full-swing gates use the rated lengths, and the
        datasheet states the exceedance.
      - the function bench prints the largest gate-source voltage at each corner, for the record
+       (3.63 V at fast_hot)
    * - R11
      - The planned swing clamp, a cascode on each bleed with its gate 0.15 V below the replica
        output, cannot pass the bleed current. One stage in micropower mode at typical passed 6 nA
@@ -95,14 +96,22 @@ case, and says where that run has not been made yet.
        only with the string time constant. For about a microsecond the falling threshold is still
        1.100 V and rail noise makes reset chatter.
      - high
-     - hystb, the inverse of the switch drive, is coupled into h through a small cap_cmim, so h steps
-       to its level as the switch opens.
+     - hystb, which switches just after hyst, is coupled into h through 79 fF and into the tap
+       through 6 fF of cap_cmim, so h and the tap step to their open levels as the switch opens.
+       Without the coupling the divider testbench shows the tap 15 mV low 5 ns after release, with
+       it 0.6 mV at typical and under 1.8 mV at every corner.
      - function: slow recovery through 1.100 V with 4 mVpp of rail noise must release reset exactly
        once; the bench tests show the miss on an ideal divider without the coupling
    * - R13
      - Raising fast lifts the first pair's common source, which kicks the tap through the stage 1
        gate capacitance. The tap recovers with the string time constant, so the falling threshold
-       can sit several millivolts low for microseconds after a mode change.
-     - medium
-     - Open.
-     - Open.
+       can sit several millivolts low for microseconds after a mode change. In the first cut the tap
+       rose 10.5 mV at typical (14 mV at the rail) and took about 15 us to settle. Powering up vdd
+       kicked it by 70 mV in the same way.
+     - high
+     - The reference now reaches stage 1 through a filter inside the divider cell (16 rhigh units and
+       about 2.1 pF of cap_cmim) that gives it the tap's source impedance, so the kick is common mode.
+       In the function run at typical the difference between the two moved by under 1 mV on each mode change. The fast pin must still be
+       raised 2 us before a burst, for the bias to settle.
+     - function: a dip to 1.063 V 2 us after fast rises must assert reset; divider testbench, equal
+       charge into tap and ref

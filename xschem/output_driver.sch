@@ -56,3 +56,8 @@ C {lab_pin.sym} 100 330 0 0 {name=l34 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 500 300 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 500 270 0 0 {name=l35 lab=hyst}
 C {lab_pin.sym} 500 330 0 0 {name=l36 lab=vss}
+T {first inverter, minimum NMOS: a light load on the comparator} -60 -180 0 0 0.2 0.2 {}
+T {reset inverter, 4u PMOS and 2u NMOS: 50 fF and the pin wire} 140 -180 0 0 0.2 0.2 {}
+T {hyst inverter: the switch gate and the hystb inverter} 340 -180 0 0 0.2 0.2 {}
+T {hystb inverter, 2u PMOS and 1u NMOS: 85 fF of kick capacitors} 540 -180 0 0 0.2 0.2 {}
+T {rated lengths on every full-swing gate} -60 -210 0 0 0.2 0.2 {}

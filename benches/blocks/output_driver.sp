@@ -14,8 +14,9 @@ xfast vdd 0 in reset hyst hystb output_driver
 * 50 fF reset load, held in every cap corner
 xlreset reset 0 cparasitic C={50f/cap_cpara}
 vrail rail_source 0 1.1
+vvref vref 0 0.8
 rrail rail_source rail 5
-xdivider rail tap hyst hystb 0 divider
+xdivider rail tap hyst hystb vref ref 0 divider
 xltap tap 0 cparasitic C={270f/cap_cpara}
 
 * MICROPOWER STAND-IN (33 MOhm, about 100 nA at full swing)

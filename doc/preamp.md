@@ -37,7 +37,7 @@ Widths and lengths are in um. Every device whose matching matters is a single in
 
 ## Offset estimate
 
-We estimated the input-referred offset sigma by hand from the sizes, with the kit's 4.5 mV um (PMOS) and 7 mV um (NMOS). The diode term is divided by the stage gain. The bleed term is multiplied by gm_bleed/gm_pair, which is 0.49 in weak inversion and lower in fast mode, so the estimate is the micropower worst case. No mismatch simulation was run.
+We estimated the input-referred offset sigma by hand from the sizes, with the kit's 4.5 mV um (PMOS) and 7 mV um (NMOS). The diode term is divided by the stage gain. The bleed term is multiplied by gm_bleed/gm_pair, which is 0.49 in weak inversion and lower in fast mode, so the estimate is the micropower worst case. No mismatch simulation of the stages alone was run.
 
 | Stage | Stage sigma (mV) | Referred to the tap (mV) |
 |---|---|---|
@@ -121,4 +121,4 @@ The chain current is the four tails (144 uA fast, 2.40 uA micropower) plus one r
 
 - The fast chain delay is 5.06 ns at slow_hot and 4.99 ns at fast_hot, above the 4.5 ns that the response budget gives the preamplifier. Stage 1 alone takes about 1.5 ns there. Shorter diodes in stage 1 would be faster but push the offset estimate past 2.7 mV.
 - The stage 4 output common mode spans 0.41 V to 0.87 V over modes and corners, and the comparator input must accept that range.
-- Not run: mismatch samples, noise, the mode change transients, and the chain with the real bias and comparator.
+- Not run at block level: mismatch samples, noise and the mode change transients. The whole detector's mismatch rows (30 fixed-seed samples a corner, `signoff run`) put the falling threshold's mean ±3 sigma at 1.0663 to 1.0923 V in fast mode and 1.0659 to 1.0932 V in micropower mode, schematic, worst at fast_hot.
