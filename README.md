@@ -59,7 +59,7 @@ The project needs `signoff`, the sign-off command installed on this machine, bes
 
 The fast pin must be raised at least 2 us before the first droop that fast mode must catch, so that the tails and bleeds settle. The function bench checks a dip to 1.063 V 2 us after fast rises. After a change to micropower mode the bias takes up to about 6.5 us to settle.
 
-## Layout of the project
+## Files
 
 | Folder | Contents |
 |---|---|
