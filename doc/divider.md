@@ -53,8 +53,8 @@ Schematic simulation, `scripts/blockbench.sh benches/blocks/divider.sp CORNER`, 
 | assertion error at 5 ns (mV) | -1.59 | -0.85 | -0.80 | -2.26 |
 | assertion error at 1 us (mV) | -0.16 | 0.29 | 0.27 | -0.46 |
 | tap kick (mV) | 13.7 | 11.5 | 11.5 | 16.3 |
-| tap minus ref kick at 2 ns (mV) | -0.06 | -0.04 | -0.05 | -0.10 |
-| tap minus ref kick at 1 us (mV) | -0.31 | -0.26 | -0.25 | -0.33 |
+| tap minus ref, 1 ns after the kick (mV) | -0.06 | -0.04 | -0.05 | -0.10 |
+| tap minus ref, 0.9 us after the kick (mV) | -0.31 | -0.26 | -0.25 | -0.33 |
 
 Errors are tap voltages. Multiply by 81/60 for the rail. Without the kick capacitors, the tap at typical sits 15.2 mV low 5 ns after release and still 11.9 mV low after 1 us.
 
