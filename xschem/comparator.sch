@@ -82,22 +82,3 @@ C {lab_pin.sym} 1780 300 0 0 {name=l49 lab=decision}
 C {lab_pin.sym} 1820 270 0 1 {name=l50 lab=out}
 C {lab_pin.sym} 1820 330 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1820 300 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2300 300 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2300 270 0 0 {name=l53 lab=common}
-C {lab_pin.sym} 2300 330 0 0 {name=l54 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 300 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2400 270 0 0 {name=l55 lab=load_inp}
-C {lab_pin.sym} 2400 330 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2500 300 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2500 270 0 0 {name=l57 lab=load_inn}
-C {lab_pin.sym} 2500 330 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2600 300 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2600 270 0 0 {name=l59 lab=mirror}
-C {lab_pin.sym} 2600 330 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2700 300 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2700 270 0 0 {name=l61 lab=decision}
-C {lab_pin.sym} 2700 330 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2800 300 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2800 270 0 0 {name=l63 lab=out}
-C {lab_pin.sym} 2800 330 0 0 {name=l64 lab=vss}
-T {wire loads} 2300 200 0 0 0.2 0.2 {}

@@ -2,12 +2,12 @@ import sys
 from pathlib import Path
 
 # STAGE SIZES
-# Widths and lengths in um; tail in bias units; c* are wire loads.
+# Widths and lengths in um; tail in bias units.
 SIZES = {
-    1: dict(tail=24, wp=60, lp=0.8, ngp=6, wd=24, ld=1.5, ngd=4, wb=11.7, wc=2.92, lc=0.6, wl=40, ll=0.6, ngl=4, cout='5f', ccommon='4f'),
-    2: dict(tail=20, wp=38, lp=0.8, ngp=4, wd=9.5, ld=1.0, ngd=2, wb=9.9, wc=2.48, lc=0.6, wl=40, ll=0.6, ngl=4, cout='4f', ccommon='3f'),
-    3: dict(tail=16, wp=24, lp=0.8, ngp=4, wd=5.8, ld=1.0, ngd=2, wb=7.9, wc=1.98, lc=0.6, wl=40, ll=0.6, ngl=4, cout='3f', ccommon='2f'),
-    4: dict(tail=12, wp=15, lp=0.8, ngp=2, wd=3.7, ld=1.0, ngd=1, wb=5.9, wc=1.48, lc=0.6, wl=40, ll=0.6, ngl=4, cout='3f', ccommon='2f'),
+    1: dict(tail=24, wp=60, lp=0.8, ngp=6, wd=24, ld=1.5, ngd=4, wb=11.7, wc=2.92, lc=0.6, wl=40, ll=0.6, ngl=4),
+    2: dict(tail=20, wp=38, lp=0.8, ngp=4, wd=9.5, ld=1.0, ngd=2, wb=9.9, wc=2.48, lc=0.6, wl=40, ll=0.6, ngl=4),
+    3: dict(tail=16, wp=24, lp=0.8, ngp=4, wd=5.8, ld=1.0, ngd=2, wb=7.9, wc=1.98, lc=0.6, wl=40, ll=0.6, ngl=4),
+    4: dict(tail=12, wp=15, lp=0.8, ngp=2, wd=3.7, ld=1.0, ngd=1, wb=5.9, wc=1.48, lc=0.6, wl=40, ll=0.6, ngl=4),
 }
 
 def fmt(x):
@@ -31,11 +31,6 @@ class Sheet:
         self.lab(x + 20, y - dy, s, 1)
         self.lab(x + 20, y, b, 1)
         self.lines.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (note, x + 60, y - 10))
-    def cap(self, name, x, y, net, value):
-        self.lines.append('C {sg13g2_pr/cap_cpara.sym} %d %d 0 0 {name=%s model=cparasitic C=%s spiceprefix=X}' % (x, y, name, value))
-        self.lab(x, y - 30, net)
-        self.lab(x, y + 30, 'vss')
-        self.lines.append('T {wire load} %d %d 0 0 0.2 0.2 {}' % (x + 20, y - 10))
 
 def stage(k):
     p = SIZES[k]
@@ -70,9 +65,6 @@ def stage(k):
            'replica diode, diode / %g' % branch)
     sh.mos('nmos', 'M12', 800, 200, 'replica', 'vbn', 'vss', 'vss', p['wb'] / branch, 2, 1,
            'replica bleed, bleed / %g' % branch)
-    sh.cap('C1', -500, 150, 'outn', p['cout'])
-    sh.cap('C2', 500, 150, 'outp', p['cout'])
-    sh.cap('C3', 400, -300, 'common', p['ccommon'])
     (Path(__file__).parent / ('preamp_stage%d.sch' % k)).open('w').write('\n'.join(sh.lines) + '\n')
 
 for k in sys.argv[1:] or ['1', '2', '3', '4']:
