@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -66,6 +67,14 @@ def read_top(path, top_name):
         names = ", ".join(names[:4] + ["..."] * (len(names) > 4)) or "none"
         raise LayoutError(f"{path} has {len(tops)} top cells ({names}), so give one with --top")
     return layout, tops[0]
+
+
+def check_netlist(path, cell):
+    if not path.is_file():
+        raise LayoutError(f"no such netlist: {path}")
+    subcircuits = re.findall(r"^\s*\.subckt\s+(\S+)", path.read_text(errors="replace"), re.IGNORECASE | re.MULTILINE)
+    if cell.name.lower() not in (name.lower() for name in subcircuits):
+        raise LayoutError(f"{path} has no .subckt {cell.name}, so the GDS is not the layout of a cell in it")
 
 
 def flat_regions(layout, cell):
@@ -140,10 +149,13 @@ def main():
     parser = argparse.ArgumentParser(description="Count LU.b and wide-line spacing violations in a GDS.")
     parser.add_argument("gds", type=Path)
     parser.add_argument("--top", help="top cell, where the file has several")
+    parser.add_argument("--netlist", type=Path, help="SPICE netlist that must hold the top cell as a .subckt")
     arguments = parser.parse_args()
 
     try:
         layout, cell = read_top(arguments.gds, arguments.top)
+        if arguments.netlist is not None:
+            check_netlist(arguments.netlist, cell)
         regions = flat_regions(layout, cell)
         if regions["Activ"].is_empty() and all(regions[name].is_empty() for name in METALS + ["TopMetal2"]):
             raise LayoutError(f"{arguments.gds} holds no Activ and no metal in cell {cell.name}")

@@ -149,6 +149,11 @@ def test_chosen_top_cell(tmp_path):
     assert counts(run(path, "--top", "second")) == dict.fromkeys(NAMES, 0)
 
 
+def test_netlist_holds_the_cell(tmp_path):
+    path = build("lu_far", tmp_path)
+    assert counts(run(path, "--netlist", str(CASES / "core.spice"))) == only("lu_b_violations", 1)
+
+
 # BAD INPUT
 def refused(done):
     assert done.returncode != 0
@@ -181,3 +186,8 @@ def test_unknown_top_cell(tmp_path):
 
 def test_no_layers_to_check(tmp_path):
     assert refused(run(build("no_layers", tmp_path)))
+
+
+@pytest.mark.parametrize("netlist", ["other.spice", "absent.spice"])
+def test_netlist_without_the_cell(netlist, tmp_path):
+    assert refused(run(build("lu_far", tmp_path), "--netlist", str(CASES / netlist)))

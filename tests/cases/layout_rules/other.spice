@@ -1,0 +1,3 @@
+* netlist without the cell of the cases
+.subckt corebias vdd vss vbp vbn
+.ends
