@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 CORNER ?= typical
 
-.PHONY: all netlists test signoff blocks clean
+.PHONY: all netlists layout test signoff blocks clean
 
 all: netlists
 
@@ -16,6 +16,9 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(dir $@) --netlist_filename $(notdir $@) $< > $@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { cat $@.log; echo "no .subckt $* in $@"; exit 1; }
+
+layout: netlists
+	python3 layout/core.py
 
 test: netlists
 	python3 -m pytest -q tests

@@ -1,0 +1,334 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / 'build' / 'netlist'
+LAYOUT = ROOT / 'build' / 'layout'
+MAGICRC = Path(os.environ['PDK_ROOT']) / 'ihp-sg13g2' / 'libs.tech' / 'magic' / 'ihp-sg13g2.magicrc'
+
+UNIT = 200  # Magic internal units per um
+
+# WIRING SCHEME
+# Every finger is its own generated device. Source and drain stubs (metal2) run down to one metal3
+# strap per net below the row, gate stubs run up to the gate straps above it, and every strap ends
+# on a metal2 spine of its net in the channel on the left or right of the rows.
+PITCH = 120           # strap and spine pitch
+STRAP = 60            # strap and spine width
+STUB = 40             # stub width, as the generator's via columns
+VIA = 40              # via2 and via1 pad
+FINGER_GAP = 120      # between generated device outlines
+STRAP_CLEARANCE = 120 # from a device to its first strap
+TAP_HEIGHT = 100
+ROW_GAP = 500         # keeps wells of different nets 1.8 um apart
+CHANNEL_GAP = 300
+
+
+def um(value):
+    return '%.3fum' % (value / UNIT)
+
+
+def to_internal(value):
+    return int(round(value * UNIT))
+
+
+# NETLIST
+class Device:
+    def __init__(self, name, kind, drain, gate, source, bulk, w, l, ng):
+        self.name, self.kind = name, kind
+        self.drain, self.gate, self.source, self.bulk = drain, gate, source, bulk
+        self.w, self.l, self.ng = w, l, ng
+
+    @property
+    def finger_w(self):
+        # The generator grows each half width on the 5 nm grid, so fingers are drawn on 10 nm.
+        return round(self.w / self.ng, 2)
+
+
+def read_netlist(cell):
+    ports, devices = [], {}
+    for line in (NETLIST / (cell + '.spice')).read_text().splitlines():
+        if line.startswith('.subckt'):
+            ports = line.split()[2:]
+        match = re.match(r'X(M\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_hv_(nmos|pmos)\s+(.*)', line)
+        if match:
+            params = dict(re.findall(r'(\w+)=([0-9.e+-]+)', match[7]))
+            devices[match[1]] = Device(match[1], match[6], match[2], match[3], match[4], match[5],
+                                       float(params['w']), float(params['l']), int(params.get('ng', 1)))
+    return ports, devices
+
+
+# PLACEMENT HELPERS
+def every(name):
+    return [('all', name)]
+
+
+def one(name):
+    return [name]
+
+
+def interleave(first, second, center=None):
+    return [('interleave', first, second, center)]
+
+
+def expand(sequence, devices):
+    names = []
+    for item in sequence:
+        if isinstance(item, str):
+            names.append(item)
+        elif item[0] == 'all':
+            names += [item[1]] * devices[item[1]].ng
+        elif item[0] == 'half':
+            names += [item[1]] * (devices[item[1]].ng // 2)
+        else:
+            _, first, second, center = item
+            count = devices[first].ng
+            assert devices[second].ng == count, (first, second)
+            half = [('ABBA'[index % 4]) for index in range(count)]
+            mirror = ['B' if side == 'A' else 'A' for side in reversed(half)]
+            pick = {'A': first, 'B': second}
+            names += [pick[side] for side in half]
+            if center:
+                names.append(center)
+            names += [pick[side] for side in mirror]
+    return names
+
+
+def half(name):
+    return [('half', name)]
+
+
+class Row:
+    def __init__(self, kind, rail, *sequence):
+        self.kind, self.rail = kind, rail
+        self.sequence = [item for part in sequence for item in part]
+
+
+# PLACEMENT PLANS
+# Rows are listed top to bottom. Each row takes a dummy at both ends, tied to its rail.
+# Spines: nets on the left and on the right, nearest the rows first; a net on both sides gets two.
+STAGE = dict(
+    rows=[
+        Row('pmos', 'vdd', half('M1'), one('M9'), half('M1')),
+        Row('pmos', 'common', interleave('M2', 'M3')),
+        Row('nmos', 'vss', one('M6'), interleave('M4', 'M5', center='M8'), one('M7')),
+        Row('nmos', 'vss', half('M10'), one('M11'), one('M12'), half('M10')),
+    ],
+    left=['outn', 'inp', 'common', 'vss', 'vdd', 'vbn', 'replica'],
+    right=['outp', 'inn', 'common', 'vss', 'vdd', 'vbp', 'clamp_gate'],
+    swap={'outp': 'outn', 'inp': 'inn', 'M2': 'M3', 'M4': 'M5', 'M6': 'M7'},
+)
+
+PLANS = {'preamp_stage%d' % stage: STAGE for stage in (1, 2, 3, 4)}
+
+
+# GENERATED DEVICES
+def generate(keys):
+    script = ['drc off', 'cellname create scratch', 'load scratch', 'box 0 0 0 0']
+    for index, (kind, w, l) in enumerate(keys):
+        script += [
+            'set params [sg13g2::sg13_hv_%s_defaults]' % kind,
+            'dict set params w %g' % w,
+            'dict set params l %g' % l,
+            'dict set params nf 1',
+            'dict set params guard 0',
+            'dict set params botc 0',
+            'set inst [magic::gencell sg13g2::sg13_hv_%s device%d {*}$params]' % (kind, index),
+        ]
+    script += ['writeall force', 'quit -noprompt']
+    run_magic(script, 'devices.tcl')
+    uses = re.findall(r'^use (\S+)\s+device(\d+)$', (LAYOUT / 'scratch.mag').read_text(), re.M)
+    names = {keys[int(index)]: name for name, index in uses}
+    if len(names) != len(keys):
+        sys.exit('device generation failed for %s' % sorted(set(keys) - set(names)))
+    return {key: read_device(name) for key, name in names.items()}
+
+
+def read_device(name):
+    layers, labels, layer = {}, {}, None
+    for line in (LAYOUT / (name + '.mag')).read_text().splitlines():
+        if line.startswith('<< '):
+            layer = line[3:-3]
+        elif line.startswith('rect '):
+            layers.setdefault(layer, []).append([int(value) for value in line.split()[1:5]])
+        elif line.startswith('rlabel '):
+            parts = line.split()
+            labels[parts[-1]] = (int(parts[2]), int(parts[3]))
+    outline = [rect for layer, rects in layers.items() if layer not in ('nwell', 'checkpaint') for rect in rects]
+    diffusion = [rect for layer, rects in layers.items() if 'diff' in layer or layer.endswith('mos') for rect in rects]
+    return dict(
+        name=name,
+        left=min(rect[0] for rect in outline), right=max(rect[2] for rect in outline),
+        bottom=min(rect[1] for rect in diffusion), top=max(rect[3] for rect in diffusion),
+        stripe_bottom=min(rect[1] for rect in layers['metal2']),
+        pad_top=max(rect[3] for rect in layers['metal2']),
+        drain_x=labels['D'][0], source_x=labels['S'][0], gate=labels['G'],
+    )
+
+
+# CELL DRAWING
+class Drawing:
+    def __init__(self):
+        self.lines = []
+
+    def box(self, x0, y0, x1, y1):
+        self.lines.append('box %s %s %s %s' % (um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
+
+    def paint(self, layer, x0, y0, x1, y1):
+        self.box(x0, y0, x1, y1)
+        self.lines.append('paint ' + layer)
+
+    def label(self, net, layer, x0, y0, x1, y1, port=None):
+        self.box(x0, y0, x1, y1)
+        self.lines.append('label %s c %s' % (net, layer))
+        if port:
+            self.lines.append('port make %d' % port)
+
+
+def place_row(row, devices, library):
+    names = expand(row.sequence, devices)
+    first, last = devices[names[0]], devices[names[-1]]
+    slots = [('dummy', first)] + [('device', devices[name]) for name in names] + [('dummy', last)]
+    placed, x = [], 0
+    for index, (role, device) in enumerate(slots):
+        geometry = library[(device.kind, device.finger_w, device.l)]
+        x -= geometry['left']
+        if role == 'dummy':
+            left, gate, right = row.rail, row.rail, row.rail
+        elif index < len(slots) / 2:
+            left, gate, right = device.drain, device.gate, device.source
+        else:
+            # Fingers right of centre are drawn source first, so each side is the mirror of the other.
+            left, gate, right = device.source, device.gate, device.drain
+        placed.append(dict(x=x, geometry=geometry, left=left, gate=gate, right=right))
+        x += geometry['right'] + FINGER_GAP
+    width = x - FINGER_GAP
+    for finger in placed:
+        finger['x'] -= width // 2
+    return placed
+
+
+def draw_cell(cell, library):
+    ports, devices = read_netlist(cell)
+    plan = PLANS[cell]
+    draw = Drawing()
+    rows = [place_row(row, devices, library) for row in plan['rows']]
+    order = plan['left'] + [net for net in plan['right'] if net not in plan['left']]
+
+    # ROWS, BOTTOM UP
+    straps = []
+    taps = []
+    y = 0
+    row_extent = max(max(finger['x'] + finger['geometry']['right'] for finger in placed) for placed in rows)
+    for row, placed in reversed(list(zip(plan['rows'], rows))):
+        sd_nets = sorted({finger[side] for finger in placed for side in ('left', 'right')}, key=order.index)
+        gate_nets = sorted({finger['gate'] for finger in placed}, key=order.index)
+        sd_y = {net: y + index * PITCH for index, net in enumerate(sd_nets)}
+        lowest = max(-finger['geometry']['bottom'] for finger in placed)
+        centre = y + len(sd_nets) * PITCH + STRAP_CLEARANCE + lowest
+        pad_top = centre + max(finger['geometry']['pad_top'] for finger in placed)
+        gate_y = {net: pad_top + STRAP_CLEARANCE + index * PITCH for index, net in enumerate(gate_nets)}
+        tap_y = pad_top + STRAP_CLEARANCE + len(gate_nets) * PITCH + STRAP_CLEARANCE
+        y = tap_y + TAP_HEIGHT + ROW_GAP
+
+        for finger in placed:
+            geometry = finger['geometry']
+            x = finger['x']
+            draw.lines.append('getcell %s child 0 0 parent %s %s' % (geometry['name'], um(x), um(centre)))
+            for side, offset in (('left', geometry['drain_x']), ('right', geometry['source_x'])):
+                net = finger[side]
+                stub_x = x + offset
+                draw.paint('metal2', stub_x - STUB // 2, sd_y[net] - VIA // 2 - 10,
+                           stub_x + STUB // 2, centre + geometry['stripe_bottom'] + 10)
+                draw.paint('via2', stub_x - VIA // 2, sd_y[net] - VIA // 2, stub_x + VIA // 2, sd_y[net] + VIA // 2)
+                straps.append((net, sd_y[net], stub_x))
+            gate_x, gate_pad = x + geometry['gate'][0], centre + geometry['gate'][1]
+            net = finger['gate']
+            draw.paint('metal2', gate_x - STUB // 2, gate_pad, gate_x + STUB // 2, gate_y[net] + VIA // 2 + 10)
+            draw.paint('via2', gate_x - VIA // 2, gate_y[net] - VIA // 2, gate_x + VIA // 2, gate_y[net] + VIA // 2)
+            straps.append((net, gate_y[net], gate_x))
+
+        # WELL AND TIES
+        left_edge = min(finger['x'] + finger['geometry']['left'] for finger in placed)
+        right_edge = max(finger['x'] + finger['geometry']['right'] for finger in placed)
+        if row.kind == 'pmos':
+            bottom = centre + min(finger['geometry']['bottom'] for finger in placed)
+            draw.paint('nwell', left_edge - 200, bottom - 200, right_edge + 200, tap_y + TAP_HEIGHT + 200)
+            diffusion, contact = 'hvnsd', 'hvnsc'
+        else:
+            diffusion, contact = 'hvpsd', 'hvpsc'
+        draw.paint(diffusion, left_edge, tap_y, right_edge, tap_y + TAP_HEIGHT)
+        draw.paint(contact, left_edge + 34, tap_y + 34, right_edge - 34, tap_y + TAP_HEIGHT - 34)
+        taps.append((row.rail, tap_y + TAP_HEIGHT // 2, left_edge, right_edge))
+
+    # SPINES
+    spine_x = {}
+    for side, nets, sign in (('left', plan['left'], -1), ('right', plan['right'], 1)):
+        for index, net in enumerate(nets):
+            spine_x.setdefault(net, []).append(sign * (row_extent + CHANNEL_GAP + index * PITCH))
+    top = 0
+    for net, xs in spine_x.items():
+        ys = [strap_y for strap_net, strap_y, _ in straps if strap_net == net]
+        ys += [tap_y for tap_net, tap_y, _, _ in taps if tap_net == net]
+        if not ys:
+            sys.exit('%s: net %s has a spine but nothing on it' % (cell, net))
+        for x in xs:
+            draw.paint('metal2', x - STRAP // 2, min(ys) - STRAP, x + STRAP // 2, max(ys) + STRAP)
+        top = max(top, max(ys))
+    unplaced = {net for net, _, _ in straps} - set(spine_x)
+    if unplaced:
+        sys.exit('%s: no spine for %s' % (cell, ', '.join(sorted(unplaced))))
+
+    # STRAPS
+    for net, strap_y in sorted({(net, strap_y) for net, strap_y, _ in straps}):
+        xs = [x for strap_net, other_y, x in straps if strap_net == net and other_y == strap_y] + spine_x[net]
+        draw.paint('metal3', min(xs) - STRAP // 2, strap_y - STRAP // 2, max(xs) + STRAP // 2, strap_y + STRAP // 2)
+        for x in spine_x[net]:
+            draw.paint('via2', x - VIA // 2, strap_y - VIA // 2, x + VIA // 2, strap_y + VIA // 2)
+    for net, tap_y, left_edge, right_edge in taps:
+        xs = spine_x[net] + [left_edge, right_edge]
+        draw.paint('metal1', min(xs) - STRAP // 2, tap_y - 36, max(xs) + STRAP // 2, tap_y + 36)
+        for x in spine_x[net]:
+            draw.paint('via1', x - VIA // 2, tap_y - VIA // 2, x + VIA // 2, tap_y + VIA // 2)
+
+    # LABELS
+    for net, xs in spine_x.items():
+        ys = [strap_y for strap_net, strap_y, _ in straps if strap_net == net]
+        ys += [tap_y for tap_net, tap_y, _, _ in taps if tap_net == net]
+        port = ports.index(net) + 1 if net in ports else None
+        draw.label(net, 'metal2', xs[0] - STRAP // 2, min(ys) - STRAP // 2, xs[0] + STRAP // 2, min(ys) + STRAP // 2, port)
+    return draw.lines
+
+
+def run_magic(lines, name):
+    LAYOUT.mkdir(parents=True, exist_ok=True)
+    script = LAYOUT / name
+    script.write_text('\n'.join(lines) + '\n')
+    result = subprocess.run(['magic', '-dnull', '-noconsole', '-rcfile', str(MAGICRC), str(script)],
+                            cwd=LAYOUT, capture_output=True, text=True)
+    (LAYOUT / (name + '.log')).write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        sys.exit('magic failed on %s, see %s.log' % (name, script))
+    return result.stdout
+
+
+def main(cells):
+    keys = set()
+    for cell in cells:
+        _, devices = read_netlist(cell)
+        keys |= {(device.kind, device.finger_w, device.l) for device in devices.values()}
+    library = generate(sorted(keys))
+    script = ['drc off']
+    for cell in cells:
+        script += ['cellname create %s' % cell, 'load %s' % cell, 'units microns']
+        script += draw_cell(cell, library)
+        script += ['save %s' % cell]
+    script += ['quit -noprompt']
+    run_magic(script, 'cells.tcl')
+
+
+if __name__ == '__main__':
+    main(sys.argv[1:] or sorted(PLANS))
