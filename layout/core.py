@@ -119,10 +119,21 @@ STAGE = dict(
     ],
     left=['outn', 'inp', 'common', 'vss', 'vdd', 'vbn', 'replica'],
     right=['outp', 'inn', 'common', 'vss', 'vdd', 'vbp', 'clamp_gate'],
-    swap={'outp': 'outn', 'inp': 'inn', 'M2': 'M3', 'M4': 'M5', 'M6': 'M7'},
+)
+
+COMPARATOR = dict(
+    rows=[
+        Row('pmos', 'vdd', half('Mtail'), one('M9'), one('M10'), half('Mtail'), one('M11')),
+        Row('pmos', 'common', interleave('M1', 'M2')),
+        Row('nmos', 'vss', half('M5'), half('M6'), interleave('M3', 'M4'), half('M5'), half('M6')),
+        Row('nmos', 'vss', one('M7'), one('M8'), one('M12')),
+    ],
+    left=['load_inp', 'inp', 'common', 'vss', 'vdd', 'mirror', 'out'],
+    right=['load_inn', 'inn', 'common', 'vss', 'vdd', 'vbp', 'decision'],
 )
 
 PLANS = {'preamp_stage%d' % stage: STAGE for stage in (1, 2, 3, 4)}
+PLANS['comparator'] = COMPARATOR
 
 
 # GENERATED DEVICES
@@ -216,6 +227,11 @@ def draw_cell(cell, library):
     plan = PLANS[cell]
     draw = Drawing()
     rows = [place_row(row, devices, library) for row in plan['rows']]
+    drawn = [name for row in plan['rows'] for name in expand(row.sequence, devices)]
+    for name, device in devices.items():
+        if drawn.count(name) != device.ng:
+            sys.exit('%s: the plan draws %d fingers of %s, the schematic has %d'
+                     % (cell, drawn.count(name), name, device.ng))
     order = plan['left'] + [net for net in plan['right'] if net not in plan['left']]
 
     # ROWS, BOTTOM UP
