@@ -16,7 +16,7 @@ UNIT = 200  # Magic internal units per um
 # Every finger is its own generated device. Source and drain stubs (metal2) run down to one metal3
 # strap per net below the row, gate stubs run up to the gate straps above it, and every strap ends
 # on a metal2 spine of its net in the channel on the left or right of the rows.
-PITCH = 120           # strap and spine pitch
+PITCH = 200           # strap and spine pitch, wide to keep the coupling between outputs low
 STRAP = 60            # strap and spine width
 STUB = 40             # stub width, as the generator's via columns
 VIA = 40              # via2 and via1 pad
@@ -123,10 +123,11 @@ STAGE = dict(
 
 COMPARATOR = dict(
     rows=[
-        Row('pmos', 'vdd', half('Mtail'), one('M9'), one('M10'), half('Mtail'), one('M11')),
+        Row('pmos', 'vdd', every('Mtail')),
         Row('pmos', 'common', interleave('M1', 'M2')),
         Row('nmos', 'vss', half('M5'), half('M6'), interleave('M3', 'M4'), half('M5'), half('M6')),
         Row('nmos', 'vss', one('M7'), one('M8'), one('M12')),
+        Row('pmos', 'vdd', one('M9'), one('M10'), one('M11')),
     ],
     left=['load_inp', 'inp', 'common', 'vss', 'vdd', 'mirror', 'out'],
     right=['load_inn', 'inn', 'common', 'vss', 'vdd', 'vbp', 'decision'],
@@ -238,7 +239,7 @@ def draw_cell(cell, library):
     straps = []
     taps = []
     y = 0
-    row_extent = max(max(finger['x'] + finger['geometry']['right'] for finger in placed) for placed in rows)
+    bands = []
     for row, placed in reversed(list(zip(plan['rows'], rows))):
         sd_nets = sorted({finger[side] for finger in placed for side in ('left', 'right')}, key=order.index)
         gate_nets = sorted({finger['gate'] for finger in placed}, key=order.index)
@@ -279,21 +280,32 @@ def draw_cell(cell, library):
         draw.paint(diffusion, left_edge, tap_y, right_edge, tap_y + TAP_HEIGHT)
         draw.paint(contact, left_edge + 34, tap_y + 34, right_edge - 34, tap_y + TAP_HEIGHT - 34)
         taps.append((row.rail, tap_y + TAP_HEIGHT // 2, left_edge, right_edge))
+        bands.append((min(sd_y.values()) - PITCH, tap_y + TAP_HEIGHT, left_edge, right_edge))
 
     # SPINES
+    # A spine stands beside the rows that it serves, one pitch clear of every other spine that it runs
+    # alongside, so the output spines stay short.
+    def net_ys(net):
+        ys = [strap_y for strap_net, strap_y, _ in straps if strap_net == net]
+        return ys + [tap_y for tap_net, tap_y, _, _ in taps if tap_net == net]
+
     spine_x = {}
     for side, nets, sign in (('left', plan['left'], -1), ('right', plan['right'], 1)):
-        for index, net in enumerate(nets):
-            spine_x.setdefault(net, []).append(sign * (row_extent + CHANNEL_GAP + index * PITCH))
-    top = 0
-    for net, xs in spine_x.items():
-        ys = [strap_y for strap_net, strap_y, _ in straps if strap_net == net]
-        ys += [tap_y for tap_net, tap_y, _, _ in taps if tap_net == net]
-        if not ys:
-            sys.exit('%s: net %s has a spine but nothing on it' % (cell, net))
-        for x in xs:
-            draw.paint('metal2', x - STRAP // 2, min(ys) - STRAP, x + STRAP // 2, max(ys) + STRAP)
-        top = max(top, max(ys))
+        taken = []
+        for net in nets:
+            ys = net_ys(net)
+            if not ys:
+                sys.exit('%s: net %s has a spine but nothing on it' % (cell, net))
+            low, high = min(ys) - STRAP, max(ys) + STRAP
+            reach = max(-left if sign < 0 else right for bottom, top, left, right in bands
+                        if bottom <= high and low <= top)
+            x = reach + CHANNEL_GAP
+            while any(abs(x - other) < PITCH and low <= other_high + PITCH and other_low <= high + PITCH
+                      for other, other_low, other_high in taken):
+                x += PITCH
+            taken.append((x, low, high))
+            spine_x.setdefault(net, []).append(sign * x)
+            draw.paint('metal2', sign * x - STRAP // 2, low, sign * x + STRAP // 2, high)
     unplaced = {net for net, _, _ in straps} - set(spine_x)
     if unplaced:
         sys.exit('%s: no spine for %s' % (cell, ', '.join(sorted(unplaced))))
