@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 CORNER ?= typical
 
-.PHONY: all netlists layout test signoff blocks clean
+.PHONY: all netlists layout layout-png test signoff blocks clean
 
 all: netlists
 
@@ -19,6 +19,10 @@ build/netlist/%.spice: xschem/%.sch
 
 layout: netlists
 	python3 layout/core.py
+
+layout-png: layout
+	signoff extract signoff/core.toml
+	klayout -zz -r layout/png.py
 
 test: netlists
 	python3 -m pytest -q tests
