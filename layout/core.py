@@ -15,7 +15,7 @@ UNIT = 200  # Magic internal units per um
 # WIRING SCHEME
 # Every finger is its own generated device. Source and drain stubs (metal2) run down to one metal3
 # strap per net below the row, gate stubs run up to the gate straps above it, and every strap ends
-# on a metal2 spine of its net in the channel on the left or right of the rows.
+# on a metal2 spine of its net beside the rows, on the left or the right.
 PITCH = 200           # strap and spine pitch, wide to keep the coupling between outputs low
 STRAP = 60            # strap and spine width
 STUB = 40             # stub width, as the generator's via columns
@@ -29,10 +29,6 @@ CHANNEL_GAP = 300
 
 def um(value):
     return '%.3fum' % (value / UNIT)
-
-
-def to_internal(value):
-    return int(round(value * UNIT))
 
 
 # NETLIST
@@ -70,6 +66,10 @@ def one(name):
     return [name]
 
 
+def half(name):
+    return [('half', name)]
+
+
 def interleave(first, second, center=None):
     return [('interleave', first, second, center)]
 
@@ -87,18 +87,14 @@ def expand(sequence, devices):
             _, first, second, center = item
             count = devices[first].ng
             assert devices[second].ng == count, (first, second)
-            half = [('ABBA'[index % 4]) for index in range(count)]
-            mirror = ['B' if side == 'A' else 'A' for side in reversed(half)]
+            first_half = ['ABBA'[index % 4] for index in range(count)]
+            mirror = ['B' if side == 'A' else 'A' for side in reversed(first_half)]
             pick = {'A': first, 'B': second}
-            names += [pick[side] for side in half]
+            names += [pick[side] for side in first_half]
             if center:
                 names.append(center)
             names += [pick[side] for side in mirror]
     return names
-
-
-def half(name):
-    return [('half', name)]
 
 
 class Row:
@@ -324,8 +320,7 @@ def draw_cell(cell, library):
 
     # LABELS
     for net, xs in spine_x.items():
-        ys = [strap_y for strap_net, strap_y, _ in straps if strap_net == net]
-        ys += [tap_y for tap_net, tap_y, _, _ in taps if tap_net == net]
+        ys = net_ys(net)
         port = ports.index(net) + 1 if net in ports else None
         draw.label(net, 'metal2', xs[0] - STRAP // 2, min(ys) - STRAP // 2, xs[0] + STRAP // 2, min(ys) + STRAP // 2, port)
     return draw.lines
@@ -338,7 +333,8 @@ def run_magic(lines, name):
     result = subprocess.run(['magic', '-dnull', '-noconsole', '-rcfile', str(MAGICRC), str(script)],
                             cwd=LAYOUT, capture_output=True, text=True)
     (LAYOUT / (name + '.log')).write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
+    # Magic reports a failing script line but still exits with status 0.
+    if result.returncode != 0 or 'Error parsing' in result.stdout + result.stderr:
         sys.exit('magic failed on %s, see %s.log' % (name, script))
     return result.stdout
 
