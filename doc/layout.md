@@ -1,6 +1,6 @@
 # Core layout
 
-The four preamplifier stages and the comparator are drawn in Magic by layout/core.py, which `make layout` runs after the netlists. The script reads every device size from build/netlist/CELL.spice, generates each finger with the PDK's Magic device generator (nf 1, guard 0, gate contact on top only), and places the fingers in rows. It holds only a placement plan and one wiring scheme, so a change of width, length or finger count in a schematic needs no change in the script. It stops if a plan draws a different number of fingers of a device than the schematic has. build/layout holds the result, and `make layout-png` renders the pictures below from the GDS that `signoff extract` writes.
+The four preamplifier stages and the comparator are drawn in Magic by layout/core.py, which `make layout` runs after the netlists. The script reads every device size from build/netlist/CELL.spice, generates each finger with the PDK's Magic device generator (nf 1, guard 0, gate contact on top only), and places the fingers in rows. It holds only a placement plan and one wiring scheme, so a change of width, length or finger count in a schematic needs no change in the script. It stops if a plan draws a different number of fingers of a device than the schematic has. build/layout holds the result, and `make layout-png` renders the pictures under doc/layout from the GDS that `signoff extract` writes.
 
 ## Wiring scheme
 
