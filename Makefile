@@ -7,7 +7,7 @@ CORNER ?= typical
 
 .PHONY: all netlists layout layout-png test signoff blocks clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -30,7 +30,7 @@ test: netlists
 blocks: netlists
 	@for deck in $(BLOCK_BENCHES); do echo "== $$deck ($(CORNER))"; scripts/blockbench.sh $$deck $(CORNER) || exit 1; done
 
-signoff: netlists
+signoff: layout
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 
 clean:

@@ -4,7 +4,7 @@
 
 .subckt core vdd vss vbp vbn inp inn out
 xpreamp vdd vss vbp vbn inp inn prep pren preamp
-xcomparator vdd vss vbp prep pren out comparator
+xcomparator vdd vss vbp vbn prep pren out comparator
 
 * WIRE LOADS
 xwp prep vss cparasitic c=4f

@@ -127,3 +127,26 @@ def test_missing_cell_fails():
     code, figures = simulate("threshold_fast", "comparator_missing", [("comparator", "comparator_missing")])
     assert code != 0
     assert not figures
+
+
+# MODE TOGGLING
+def test_mode_toggling_on_a_clean_detector():
+    code, figures = simulate("mode_toggle")
+    assert code == 0
+    assert figures["reset_peak_v"] < 0.01
+    # 5 ns of line after the rail crosses 1.08 V, 0.5 ns into its edge
+    assert 5.0 < figures["trip_ns"] < 5.8
+
+
+# A first stage that reads vbp, and a bias whose vbp each fast edge kicks: both are needed to reach reset.
+def test_mode_toggling_that_reaches_reset():
+    code, figures = simulate("mode_toggle", "bias_fast_kick", [("bias", "bias_fast_kick"), ("preamp_stage1", "preamp_stage1_vbp")])
+    assert code == 0
+    assert figures["reset_peak_v"] == pytest.approx(3.3, abs=0.05)
+
+
+@pytest.mark.parametrize("planted", ["comparator_dead", "comparator_stuck_high"])
+def test_mode_toggling_peak_of_a_detector_that_never_trips_is_not_printed(planted):
+    code, figures = simulate("mode_toggle", planted, [("comparator", planted)])
+    assert code != 0
+    assert "reset_peak_v" not in figures

@@ -17,17 +17,17 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {iref diode, L = 4u for mirror accuracy at 2.3 V drain} 70 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=Mfast l=4u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 200 0 0 {name=l5 lab=iref}
-C {lab_pin.sym} 20 170 0 1 {name=l6 lab=fast_leg}
+C {lab_pin.sym} -20 200 0 0 {name=l5 lab=fast_gate}
+C {lab_pin.sym} 20 170 0 1 {name=l6 lab=vbp}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
 T {x4 leg, 4 fingers of the iref diode} 70 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=Sfast l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 400 0 0 {name=l9 lab=fast}
-C {lab_pin.sym} 20 370 0 1 {name=l10 lab=vbp}
-C {lab_pin.sym} 20 430 0 1 {name=l11 lab=fast_leg}
+C {lab_pin.sym} 20 370 0 1 {name=l10 lab=iref}
+C {lab_pin.sym} 20 430 0 1 {name=l11 lab=fast_gate}
 C {lab_pin.sym} 20 400 0 1 {name=l12 lab=vss}
-T {fast leg switch, rated L} 70 390 0 0 0.2 0.2 {}
+T {fast leg gate switch, rated L} 70 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -700 0 0 {name=Mmicro1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -700 0 0 {name=l13 lab=iref}
 C {lab_pin.sym} 620 -730 0 1 {name=l14 lab=stack1}
@@ -148,8 +148,8 @@ C {lab_pin.sym} 1820 200 0 1 {name=l100 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1800 500 0 0 {name=Cfastb model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1800 470 0 0 {name=l101 lab=fastb}
 C {lab_pin.sym} 1800 530 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 500 0 0 {name=Cfast_leg model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1900 470 0 0 {name=l103 lab=fast_leg}
+C {sg13g2_pr/cap_cpara.sym} 1900 500 0 0 {name=Cfast_gate model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1900 470 0 0 {name=l103 lab=fast_gate}
 C {lab_pin.sym} 1900 530 0 0 {name=l104 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2000 500 0 0 {name=Cmicro_leg model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 2000 470 0 0 {name=l105 lab=micro_leg}
@@ -158,3 +158,9 @@ C {sg13g2_pr/cap_cpara.sym} 2100 500 0 0 {name=Ciref model=cparasitic C=3f spice
 C {lab_pin.sym} 2100 470 0 0 {name=l107 lab=iref}
 C {lab_pin.sym} 2100 530 0 0 {name=l108 lab=vss}
 T {wire loads} 1800 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=Sground l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 400 0 0 {name=l200 lab=fastb}
+C {lab_pin.sym} 320 370 0 1 {name=l201 lab=fast_gate}
+C {lab_pin.sym} 320 430 0 1 {name=l202 lab=vss}
+C {lab_pin.sym} 320 400 0 1 {name=l203 lab=vss}
+T {grounds the leg gate in micropower mode} 370 390 0 0 0.2 0.2 {}

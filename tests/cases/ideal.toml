@@ -36,3 +36,8 @@ as_printed = ["threshold_shift_mv", "reset_peak_v"]
 [[bench]]
 name = "function"
 deck = "benches/function.sp"
+
+[[bench]]
+name = "mode_toggle"
+deck = "benches/mode_toggle.sp"
+as_printed = ["reset_peak_v"]
