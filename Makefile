@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 CORNER ?= typical
 
-.PHONY: all netlists layout layout-png test signoff blocks clean
+.PHONY: all netlists layout layout-png test signoff blocks crossings clean
 
 all: netlists layout
 
@@ -29,6 +29,9 @@ test: netlists
 
 blocks: netlists
 	@for deck in $(BLOCK_BENCHES); do echo "== $$deck ($(CORNER))"; scripts/blockbench.sh $$deck $(CORNER) || exit 1; done
+
+crossings: netlists
+	scripts/crossings.sh 2
 
 signoff: layout
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done

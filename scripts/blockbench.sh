@@ -13,6 +13,14 @@ case $corner in
   slow_cold) process=ss; vdd=3.0; temp=-40; passive=wcs ;;
   slow_hot)  process=ss; vdd=3.0; temp=105; passive=wcs ;;
   fast_hot)  process=ff; vdd=3.6; temp=105; passive=bcs ;;
+  # crossings of the ranges
+  slow_cold_high) process=ss; vdd=3.6; temp=-40; passive=wcs ;;
+  fast_hot_low)   process=ff; vdd=3.0; temp=105; passive=bcs ;;
+  fast_cold_high) process=ff; vdd=3.6; temp=-40; passive=bcs ;;
+  sf_typical)     process=sf; vdd=3.3; temp=27;  passive=typ ;;
+  fs_typical)     process=fs; vdd=3.3; temp=27;  passive=typ ;;
+  slow_bcs)       process=ss; vdd=3.0; temp=105; passive=bcs ;;
+  fast_wcs)       process=ff; vdd=3.6; temp=105; passive=wcs ;;
   *) echo "unknown corner $corner" >&2; exit 2 ;;
 esac
 

@@ -150,3 +150,27 @@ def test_mode_toggling_peak_of_a_detector_that_never_trips_is_not_printed(plante
     code, figures = simulate("mode_toggle", planted, [("comparator", planted)])
     assert code != 0
     assert "reset_peak_v" not in figures
+
+
+# POWER-UP
+def test_power_up_of_a_clean_detector():
+    code, figures = simulate("power_up")
+    assert code == 0
+    assert figures["deasserted_fast_ns"] == 0 and figures["deasserted_micro_ns"] == 0
+    assert figures["valid_from_fast_v"] < 0.5 and figures["valid_from_micro_v"] < 0.5
+
+
+# vdd climbs 3.3 V in 20 us, so the 0.2 V from 1.8 V to 2.0 V takes 1212 ns.
+def test_power_up_of_a_late_comparator():
+    code, figures = simulate("power_up", "comparator_late_start", [("comparator", "comparator_late_start")])
+    assert code == 0
+    assert figures["deasserted_fast_ns"] == pytest.approx(1212, abs=15)
+    assert figures["deasserted_micro_ns"] == pytest.approx(1212, abs=15)
+    assert figures["valid_from_fast_v"] == pytest.approx(2.0, abs=0.01)
+
+
+@pytest.mark.parametrize("planted", ["comparator_dead", "comparator_stuck_high"])
+def test_power_up_of_a_detector_that_never_releases_is_not_printed(planted):
+    code, figures = simulate("power_up", planted, [("comparator", planted)])
+    assert code != 0
+    assert "deasserted_fast_ns" not in figures

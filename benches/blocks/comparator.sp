@@ -15,6 +15,10 @@ cbias_fast vbp_fast bench 1.5p
 ibias_micro vbp_micro 0 33.3n
 xbias_micro vbp_micro vbp_micro bench bench sg13_hv_pmos w=2u l=2u ng=1 m=1
 cbias_micro vbp_micro bench 1.5p
+ibn_fast bench vbn_fast 2u
+xbn_fast vbn_fast vbn_fast 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
+ibn_micro bench vbn_micro 33.3n
+xbn_micro vbn_micro vbn_micro 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 
 * INPUT COMMON MODE
 * A diode carrying the stage-4 load current sets the input level, so it tracks corner and mode.
@@ -37,8 +41,8 @@ en_micro inn_micro_source 0 vol='v(cm_micro)-v(diff_micro)/2'
 rp_micro inp_micro_source inp_micro 1k
 rn_micro inn_micro_source inn_micro 1k
 
-x_fast vdd_fast 0 vbp_fast inp_fast inn_fast out_fast comparator
-x_micro vdd_micro 0 vbp_micro inp_micro inn_micro out_micro comparator
+x_fast vdd_fast 0 vbp_fast vbn_fast inp_fast inn_fast out_fast comparator
+x_micro vdd_micro 0 vbp_micro vbn_micro inp_micro inn_micro out_micro comparator
 
 * NEXT INVERTER STAND-IN
 cload_fast out_fast 0 5f
@@ -118,22 +122,22 @@ echo "hysteresis_micro_mv = $&hysteresis_micro_mv"
 * OFFSET ESTIMATE
 * Pelgrom sigma of each device (4.5 mV um PMOS, 7 mV um NMOS), referred to the input through the gm at the trip point.
 * The first-stage gain sums both sides because the load nodes are not exactly balanced at the trip.
-save v(cm_fast) v(cm_micro) @n.x_fast.xm1.nsg13_hv_pmos[gm] @n.x_fast.xm2.nsg13_hv_pmos[gm] @n.x_fast.xm3.nsg13_hv_nmos[gm] @n.x_fast.xm4.nsg13_hv_nmos[gm] @n.x_fast.xm5.nsg13_hv_nmos[gm] @n.x_fast.xm6.nsg13_hv_nmos[gm] @n.x_fast.xm7.nsg13_hv_nmos[gm] @n.x_fast.xm9.nsg13_hv_pmos[gm] @n.x_micro.xm1.nsg13_hv_pmos[gm] @n.x_micro.xm2.nsg13_hv_pmos[gm] @n.x_micro.xm3.nsg13_hv_nmos[gm] @n.x_micro.xm4.nsg13_hv_nmos[gm] @n.x_micro.xm5.nsg13_hv_nmos[gm] @n.x_micro.xm6.nsg13_hv_nmos[gm] @n.x_micro.xm7.nsg13_hv_nmos[gm] @n.x_micro.xm9.nsg13_hv_pmos[gm]
+save v(cm_fast) v(cm_micro) @n.x_fast.xm1.nsg13_hv_pmos[gm] @n.x_fast.xm2.nsg13_hv_pmos[gm] @n.x_fast.xm3.nsg13_hv_nmos[gm] @n.x_fast.xm4.nsg13_hv_nmos[gm] @n.x_fast.xm5.nsg13_hv_nmos[gm] @n.x_fast.xm6.nsg13_hv_nmos[gm] @n.x_fast.xm8.nsg13_hv_nmos[gm] @n.x_fast.xmpull.nsg13_hv_pmos[gm] @n.x_micro.xm1.nsg13_hv_pmos[gm] @n.x_micro.xm2.nsg13_hv_pmos[gm] @n.x_micro.xm3.nsg13_hv_nmos[gm] @n.x_micro.xm4.nsg13_hv_nmos[gm] @n.x_micro.xm5.nsg13_hv_nmos[gm] @n.x_micro.xm6.nsg13_hv_nmos[gm] @n.x_micro.xm8.nsg13_hv_nmos[gm] @n.x_micro.xmpull.nsg13_hv_pmos[gm]
 alter vtrim_fast dc=$trip_fast_up
 alter vtrim_micro dc=$trip_micro_up
 op
 let sigma_pair = 4.5/sqrt(16*0.5)
 let sigma_diode = 7/sqrt(3*0.6)
 let sigma_cross = 7/sqrt(2*0.6)
-let sigma_convert = 7/sqrt(1.5*0.6)
-let sigma_mirror = 4.5/sqrt(2*0.5)
+let sigma_convert = 7/sqrt(6*0.6)
+let sigma_pull = 4.5/sqrt(12*2)
 let first_stage_gain_fast = (@n.x_fast.xm1.nsg13_hv_pmos[gm] + @n.x_fast.xm2.nsg13_hv_pmos[gm])/(@n.x_fast.xm3.nsg13_hv_nmos[gm] + @n.x_fast.xm4.nsg13_hv_nmos[gm] - @n.x_fast.xm5.nsg13_hv_nmos[gm] - @n.x_fast.xm6.nsg13_hv_nmos[gm])
 let load_fast = (@n.x_fast.xm3.nsg13_hv_nmos[gm]*sigma_diode)^2 + (@n.x_fast.xm5.nsg13_hv_nmos[gm]*sigma_cross)^2
-let convert_fast = sigma_convert^2 + (@n.x_fast.xm9.nsg13_hv_pmos[gm]/@n.x_fast.xm7.nsg13_hv_nmos[gm]*sigma_mirror)^2
+let convert_fast = sigma_convert^2 + (@n.x_fast.xmpull.nsg13_hv_pmos[gm]/@n.x_fast.xm8.nsg13_hv_nmos[gm]*sigma_pull)^2
 let offset_sigma_fast_mv = sqrt(2*(sigma_pair^2 + load_fast/@n.x_fast.xm1.nsg13_hv_pmos[gm]^2 + convert_fast/first_stage_gain_fast^2))
 let first_stage_gain_micro = (@n.x_micro.xm1.nsg13_hv_pmos[gm] + @n.x_micro.xm2.nsg13_hv_pmos[gm])/(@n.x_micro.xm3.nsg13_hv_nmos[gm] + @n.x_micro.xm4.nsg13_hv_nmos[gm] - @n.x_micro.xm5.nsg13_hv_nmos[gm] - @n.x_micro.xm6.nsg13_hv_nmos[gm])
 let load_micro = (@n.x_micro.xm3.nsg13_hv_nmos[gm]*sigma_diode)^2 + (@n.x_micro.xm5.nsg13_hv_nmos[gm]*sigma_cross)^2
-let convert_micro = sigma_convert^2 + (@n.x_micro.xm9.nsg13_hv_pmos[gm]/@n.x_micro.xm7.nsg13_hv_nmos[gm]*sigma_mirror)^2
+let convert_micro = sigma_convert^2 + (@n.x_micro.xmpull.nsg13_hv_pmos[gm]/@n.x_micro.xm8.nsg13_hv_nmos[gm]*sigma_pull)^2
 let offset_sigma_micro_mv = sqrt(2*(sigma_pair^2 + load_micro/@n.x_micro.xm1.nsg13_hv_pmos[gm]^2 + convert_micro/first_stage_gain_micro^2))
 let input_cm_fast_v = v(cm_fast)
 let input_cm_micro_v = v(cm_micro)

@@ -41,3 +41,7 @@ deck = "benches/function.sp"
 name = "mode_toggle"
 deck = "benches/mode_toggle.sp"
 as_printed = ["reset_peak_v"]
+
+[[bench]]
+name = "power_up"
+deck = "benches/power_up.sp"
