@@ -142,6 +142,7 @@ def measure(layout, regions):
             lines = metal - regions["IND"] if layer == "TopMetal2" else metal  # as the kit's TM2.bR
             total += wide_spacing_violations(layout, metal, lines, width, run, space)
         counts[name] = total
+    counts["wide_space_violations"] = sum(counts[name] for name, *_ in WIDE_RULES)
     return counts
 
 

@@ -25,7 +25,7 @@ LAYERS = {
     "TopMetal2": (134, 0),
 }
 NAMES = ["lu_b_violations", "wide_space_metal1", "wide_space_metal2", "wide_space_metal3", "wide_space_metal4",
-         "wide_space_metal5", "wide_space_10um", "wide_space_topmetal2"]
+         "wide_space_metal5", "wide_space_10um", "wide_space_topmetal2", "wide_space_violations"]
 
 
 def build(case, folder, dbu=0.001):
@@ -74,6 +74,8 @@ def measure(case, folder, **options):
 def only(name, count):
     expected = dict.fromkeys(NAMES, 0)
     expected[name] = count
+    if name.startswith("wide_space_"):
+        expected["wide_space_violations"] = count
     return expected
 
 
@@ -110,6 +112,7 @@ def test_metal1(case, count, tmp_path):
 def test_upper_metals_at_half_the_space(tmp_path):
     found = measure("metaln_half_gap", tmp_path)
     assert [found[f"wide_space_metal{number}"] for number in range(2, 6)] == [1, 2, 3, 4]
+    assert found["wide_space_violations"] == 10
     assert found["wide_space_metal1"] == found["wide_space_10um"] == found["lu_b_violations"] == 0
 
 
