@@ -1,6 +1,6 @@
 # Comparator
 
-The comparator squares the decision of the preamplifier. It is a PMOS pair with NMOS diode loads and a weak cross-coupled NMOS pair, followed by a mirror stage that converts to single-ended and a small inverter that gives out. out goes high when inp is above inn.
+The comparator squares the decision of the preamplifier. Its first stage is a PMOS pair with NMOS diode loads and a weak cross-coupled NMOS pair. A swing clamp keeps the losing load node off vss, a cascoded NMOS copy of one diode sinks the decision node against a PMOS current source, and a small starved inverter gives out. out goes high when inp is above inn. A power-up hold keeps out high until the first stage has headroom.
 
 ## Ports
 
@@ -9,44 +9,45 @@ The comparator squares the decision of the preamplifier. It is a PMOS pair with 
 | vdd | supply | detector supply |
 | vss | ground | ground |
 | vbp | input | PMOS unit gate from the bias cell |
+| vbn | input | NMOS unit gate from the bias cell, for the inverter's starving device |
 | inp, inn | input | stage-4 outputs, common mode 0.4 to 0.8 V |
 | out | output | rail-to-rail decision, drives the output driver's first inverter |
 
 ## Circuit
 
+xschem/comparator.py writes the schematic.
+
 | Device | Size | Role |
 |---|---|---|
-| Mtail | sg13_hv_pmos w=20u l=2u ng=10 | tail, 10 PMOS units (20 uA fast) |
-| M1, M2 | sg13_hv_pmos w=16u l=0.5u ng=4 | input pair, well tied to the common source |
-| M3, M4 | sg13_hv_nmos w=3u l=0.6u ng=3 | diode loads |
-| M5, M6 | sg13_hv_nmos w=2u l=0.6u ng=2 | cross-coupled pair, 2 of the 3 diode fingers |
-| M7, M8 | sg13_hv_nmos w=1.5u l=0.6u | mirror stage inputs, half the diode |
-| M9, M10 | sg13_hv_pmos w=2u l=0.5u | PMOS mirror |
-| M11, M12 | sg13_hv_pmos w=4u l=0.5u, sg13_hv_nmos w=0.5u l=0.6u | output inverter |
+| Mtail | pmos w=20u l=2u ng=10 | tail, 10 units (20 uA fast, 333 nA micropower) |
+| M1, M2 | pmos w=16u l=0.5u ng=4 | input pair, wells on the common source |
+| M3, M4 | nmos w=3u l=0.6u ng=3 | diode loads |
+| M5, M6 | nmos w=2u l=0.6u ng=2 | cross-coupled pair, loop gain 4/9 |
+| Mclamp | nmos w=1u l=0.6u | swing clamp between the load nodes |
+| Mrep, Mshift, Mreplica | pmos 2u/2u, nmos 10u/0.6u, nmos 1u/0.6u | clamp gate: one unit into a level shift on a replica load node |
+| Mcascode, M8 | nmos 4u/0.6u ng=2, nmos 6u/0.6u ng=6 | decision sink, twice the load_inn diode, cascoded |
+| Mpull | pmos w=12u l=2u ng=6 | 6 units, equal to M8 at balance |
+| Mready_feed, Mready_pair, Mready_diode | pmos 2u/2u, pmos 2u/2u, nmos 2u/2u | ready branch |
+| Mready, Mready_load | nmos 6u/2u ng=3, pmos 2u/2u | ready sense, three units against one |
+| Mhold | nmos w=1u l=0.6u | holds the decision node low until ready |
+| M11, M12, Mstarve | pmos 2u/0.5u, nmos 0.5u/0.6u, nmos 2u/2u | output inverter, pull-down starved by one vbn unit |
 
-Wire loads of 1 to 3 fF are placed on every inner node.
-
-- The cross-coupled pair is made of the same 1 um fingers as the diodes. A first version with w=2.1u against w=3u had the right area ratio, but the narrow-width shift of the threshold made the cross pair stronger than the diodes in micropower mode at slow_cold, and the stage had a small hysteresis there. With equal fingers the first-stage gain is 4.0 to 4.9 at every corner and mode, and no hysteresis is seen.
-- M8 pulls the decision node low directly when inp is above inn, and the inverter turns this into the rising edge of out. The rising edge of reset, which is the timed one, therefore avoids the slower PMOS mirror path. The inverter is skewed (strong PMOS) so that it trips early on a falling decision node.
-- Every gate that swings the whole supply (M11, M12) uses the rated length.
-- When out is low, the mirror stage carries the current of the high diode, so the cell draws more in that state. That is the idle state of the detector.
+- At balance each load node carries 10 uA, 6 uA in its diode and 4 uA in its cross device. M8 copies twice the diode, 12 uA, which is what Mpull sources. The cascode holds M8's drain near the diode's own level, so the copy is true in both modes. Without it M8 saw about 2 V of drain and the trip moved by 1.5 to 2.5 mV at the rail, differently in each mode.
+- The clamp gate sits one low-density V_GS above a replica of a balanced load node. At balance the clamp is nearly off. When the stage is overdriven, the losing node stops 0.1 to 0.3 V below balance instead of at vss, so it does not have to be recharged before M8 moves. The clamp costs about a quarter of the first-stage gain, which the preamplifier's gain of 7.4 covers.
+- Rail healthy, load_inn is the losing node, M8 is nearly off and the decision node sits at vdd. The cell then draws its tail, the replica and the ready branch, about 26 uA. After a trip it draws about 40 uA.
+- M12 is starved by one vbn unit, so the inverter draws at most 2 uA (33 nA in micropower mode) with the decision node mid-swing. This makes the release edge slow, 8 to 10 ns in fast mode and about 0.5 us in micropower mode. No row times the release.
+- The ready branch stacks a long PMOS diode on an NMOS unit diode, so it needs more headroom than the first stage. Its sense device is three units against one unit of load, which leaves margin for weak-inversion mismatch in micropower mode. Until the branch runs, ready_b follows vdd and Mhold holds the decision node low, so reset is asserted.
+- Every gate that swings the whole supply (M11, M12, Mhold) uses the rated length.
 
 ## Offset
 
-The offset is estimated from the device areas with A_VT of 4.5 mV um (PMOS) and 7 mV um (NMOS) per device, referred to the input through the simulated gm at the trip point. The pair contributes 2.2 mV, the loads most of the rest, and the mirror stage is divided by the first-stage gain.
-
-| Figure | typical | slow_cold | slow_hot | fast_hot |
-|---|---|---|---|---|
-| offset_sigma_fast_mv | 7.1 | 7.9 | 6.7 | 6.6 |
-| offset_sigma_micro_mv | 7.5 | 7.6 | 7.4 | 7.4 |
-
-Divided by the preamplifier gain of 7.4 and scaled to the rail by 81/60, the worst case is 4.3 mV at 3 sigma. The threshold budget allows 2.0 mV for this term. Because random terms add in quadrature, the total falling-threshold error grows from 13.5 mV to about 14.1 mV against the 15 mV limit.
+The offset is estimated from the device areas with A_VT of 4.5 mV um (PMOS) and 7 mV um (NMOS) per device, referred to the input through the simulated gm at the trip point. The pair contributes 2.2 mV, the loads most of the rest, and the sink and pull-up are divided by the first-stage gain. The figure leaves out the clamp.
 
 ## Testbench
 
-benches/blocks/comparator.sp runs one copy of the cell in each mode, each biased by an ideal unit current (2.0 uA or 33.3 nA) into one diode-connected PMOS unit with 1.5 pF to the supply. The input common mode comes from an NMOS diode (w=8u l=1u) carrying the stage-4 load current (6.6 uA fast, 110 nA micro), so it follows corner and mode. The differential input steps from -0.2 V to +0.1 V and back with 0.3 ns edges through 1 kOhm on each side. out drives 5 fF for the next inverter.
+benches/blocks/comparator.sp runs one copy of the cell in each mode, each biased by an ideal unit current (2.0 uA or 33.3 nA) into one diode-connected PMOS unit with 1.5 pF to the supply and into one NMOS unit. The input common mode comes from an NMOS diode (w=8u l=1u) carrying the stage-4 load current (6.6 uA fast, 110 nA micro), so it follows corner and mode. The differential input steps from -0.2 V to +0.1 V and back with 0.3 ns edges through 1 kOhm on each side. out drives 5 fF for the next inverter.
 
-Delays are timed from the middle of the input edge to out at vdd/2. The DC trip point is found from two sweeps that approach it from opposite sides, and the difference of the two is printed as hysteresis.
+Delays are timed from the middle of the input edge to out at vdd/2. The DC trip point is found from two sweeps that approach it from opposite sides, and the difference of the two is printed as hysteresis. The first-stage gain is the gm ratio without the clamp.
 
 ## Results
 
@@ -54,27 +55,28 @@ Schematic simulation, `scripts/blockbench.sh benches/blocks/comparator.sp CORNER
 
 | Figure | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| delay_fast_rise_ns | 3.83 | 3.55 | 4.30 | 4.16 |
-| delay_fast_fall_ns | 4.31 | 3.87 | 4.72 | 4.85 |
-| delay_micro_rise_ns | 105 | 96 | 122 | 115 |
-| delay_micro_fall_ns | 116 | 105 | 137 | 129 |
-| current_fast_high_ua | 20.1 | 20.1 | 20.1 | 20.2 |
-| current_fast_low_ua | 31.8 | 31.9 | 30.4 | 31.5 |
-| current_micro_high_na | 336 | 335 | 336 | 338 |
-| current_micro_low_na | 700 | 717 | 616 | 683 |
-| trip_fast_mv | 2.35 | 1.87 | 1.73 | 2.99 |
-| trip_micro_mv | 3.26 | 2.53 | 3.03 | 4.26 |
+| delay_fast_rise_ns | 2.81 | 2.57 | 3.21 | 3.16 |
+| delay_fast_fall_ns | 8.78 | 7.66 | 8.04 | 9.98 |
+| delay_micro_rise_ns | 69.7 | 70.4 | 72.0 | 68.5 |
+| delay_micro_fall_ns | 540 | 475 | 494 | 607 |
+| current_fast_high_ua | 39.7 | 39.6 | 39.4 | 39.8 |
+| current_fast_low_ua | 26.4 | 26.1 | 26.3 | 26.7 |
+| current_micro_high_na | 676 | 673 | 667 | 679 |
+| current_micro_low_na | 439 | 434 | 443 | 447 |
+| trip_fast_mv | 1.03 | 0.98 | 1.57 | 1.16 |
+| trip_micro_mv | 0.08 | 0.13 | 0.28 | -0.17 |
 | hysteresis_fast_mv | 0 | 0 | 0 | 0 |
 | hysteresis_micro_mv | 0 | 0 | 0 | 0 |
-| first_stage_gain_fast | 4.5 | 4.0 | 4.9 | 4.9 |
-| first_stage_gain_micro | 4.4 | 4.3 | 4.4 | 4.4 |
+| first_stage_gain_fast | 4.54 | 4.04 | 4.90 | 4.93 |
+| first_stage_gain_micro | 4.37 | 4.26 | 4.39 | 4.45 |
+| offset_sigma_fast_mv | 6.8 | 7.5 | 6.4 | 6.3 |
+| offset_sigma_micro_mv | 7.0 | 7.2 | 7.0 | 6.9 |
 | input_cm_fast_v | 0.73 | 0.81 | 0.72 | 0.62 |
 | input_cm_micro_v | 0.53 | 0.64 | 0.47 | 0.38 |
 
-out reaches the rails within 1 uV in both states at every corner. The sweep step is 0.05 mV, which is the resolution of the hysteresis figure.
+The rise is the timed edge (out, and with it reset, going high). The high state is the tripped one.
 
 ## Open points
 
-- The fast-mode delay is 3.5 to 4.3 ns on the rising edge, against about 2 ns in the response budget. Smaller loads help little, because the losing diode node has to discharge through its own falling current, and the winning node starts from near vss, where the cross-coupled device holds it. In trial runs, halving the load area saved 0.5 to 1 ns and raised the load share of the offset by 40%. Reaching 2 ns would need roughly twice the current.
-- In micropower mode the idle current is 0.62 to 0.72 uA, where the budget assumed 0.33 uA. M7 sits at about 2.3 V drain against the 0.6 V of its diode, and in weak inversion the resulting DIBL roughly doubles its copy of the diode current. In a trial run, a longer M7 and M8 (l=1u) cut this by only about 13% and cost 1.2 ns of fast-mode delay, so they were not kept.
-- The systematic trip point of 1.7 to 4.3 mV at the input comes from the same drain difference in the mirror stage. It is 0.3 to 0.8 mV at the rail after the preamplifier gain.
+- The decision node still takes about 2 ns of the rising delay at slow_hot, because M8's current grows only as load_inn rises. Doubling M8 and Mpull together saved under 0.1 ns, and a 12-unit tail saved 0.1 ns once the trip was centred again, for 4 uA more, so neither was kept.
+- The first cut of this cell used a PMOS mirror for the single-ended conversion. It took 3.9 ns at slow_hot and drew 31.8 uA when idle. The margin notes compare the two.
