@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was read by reviewers who had only the specification and the plan, and who worked concrete
-cases through it by hand. A second reading of the plan added R11 to R13. Each case below was fixed in
+cases through it by hand. A second reading of the plan added R11 to R13. R14 and R15 came from runs
+outside the project's testbenches. Two fresh readings of the changed comparator and bias cell, each
+given only the specification and the changed plan, added R16 to R20 and R21 to R23. Each case below was fixed in
 the circuit or the benches, or is carried as an open item. The last column names the run that shows the
 case, and says where that run has not been made yet.
 
@@ -115,3 +117,74 @@ case, and says where that run has not been made yet.
        raised 2 us before a burst, for the bias to settle.
      - function: a dip to 1.063 V 2 us after fast rises must assert reset; divider testbench, equal
        charge into tap and ref
+   * - R15
+     - With the rail at 1.12 V and the fast pin toggled at 5 MHz (1 ns edges through 100 ohm), ngspice
+       stopped with "timestep too small" at the bias cell's fast leg node at slow_hot, fast_hot and ff
+       at 3.0 V, 105 C, with a 5 ns largest step. The node was not floating. It was the drain of the
+       leg mirror behind a drain switch, and it swung 1.85 V within every pin edge.
+     - medium
+     - The fast leg is switched at its gate, and its drain sits on vbp permanently.
+     - mode_toggle testbench and its row mode_toggle_hold (reset stays low while the pin toggles,
+       then a dip must trip it), every corner
+   * - R16
+     - A first change of the comparator replaced its PMOS mirror with a vbp current source on the
+       decision node. During power-up with the rail low the source pulled the decision node up as
+       soon as vdd passed the PMOS threshold, while the first stage needed about 1.7 V to pull it
+       down, so reset was deasserted from about 0.65 V to 1.4 V of vdd (1.9 V at slow_cold).
+     - high
+     - A hold device keeps the decision node low until a ready branch with the first stage's
+       headroom conducts (see R21).
+     - power_up testbench and its rows power_up_fast and power_up_micro, every corner
+   * - R17
+     - The same change was slower than estimated: 3.27 ns against 3.65 ns for the mirror cell in a
+       comparator testbench at slow_hot, because the decision node carries 11 to 15 fF of devices and
+       the inverter trips at 1.77 V there.
+     - medium
+     - M8 and the pull-up doubled, a swing clamp on the load nodes, and a smaller inverter. The
+       comparator takes 2.98 ns of the fast response at slow_hot on the schematic, against 3.90 ns
+       in the first cut.
+     - response_split testbench, comparator_ns; response_fast
+   * - R18
+     - With the decision node mid-swing the output inverter drew 47 uA in micropower mode at typical,
+       against the 4 uA limit, in the narrow band of rail levels that leaves the node there.
+     - medium
+     - The inverter's pull-down is starved by one vbn unit. The release edge is slower, which no row
+       times.
+     - comparator testbench, release delay; current_micro
+   * - R19
+     - The systematic trip was about twice the estimate, because M8 sank 7.8 uA against the pull-up's
+       6.0 uA with its drain at the inverter's trip voltage.
+     - low
+     - M8 is cascoded from the clamp gate, so its drain sits near the diode's level. The falling
+       threshold is then 1.0797 to 1.0801 V in both modes at every corner.
+     - threshold_fast, threshold_micro
+   * - R20
+     - The first estimates of the release time (3 ns fast, 200 ns micropower) were wrong by a factor
+       of two or more.
+     - low
+     - None needed, no row times the release. The comparator notes give the simulated figures.
+     - comparator testbench
+   * - R21
+     - The first hold was released by a sense device twice the clamp's replica diode, which won once
+       the replica carried half a unit, at 1.3 to 1.7 V of vdd, while the comparator tail was still in
+       triode. With the rail at 1.06 V reset dropped for about 0.7 us during power-up.
+     - medium
+     - A separate ready branch with a long PMOS diode on an NMOS unit diode needs more headroom than
+       the first stage. Its sense was first made 1.25 units, and then three units, because 1.25 left
+       one micropower mismatch sample at slow_cold with the hold half on and no rising threshold.
+       Neither resize was read again by a reviewer.
+     - power_up rows; falling_micro_mismatch at slow_cold
+   * - R22
+     - With the pull-up at 7 units and the inverter starved, the trip was not centred: +5.7 to
+       +15.7 mV at the comparator input, 1.0 to 2.9 mV at the rail.
+     - low
+     - The cascode of R19 and 6 units of pull-up. The cascode was added after this reading and was
+       not read by a reviewer.
+     - threshold_fast, threshold_micro
+   * - R23
+     - At slow_hot and fast_hot reset was low for vdd of 0.47 to 0.64 V, before any bias line exists.
+     - low
+     - None in the circuit. The power-up rows start at 1.8 V, above the bias start-up at every
+       corner, and the testbench prints the highest vdd at which reset was low (0.6 to 1.7 V on the
+       schematic, worst at slow_cold), which the datasheet must state.
+     - power_up, valid_from_fast_v and valid_from_micro_v
