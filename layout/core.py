@@ -13,7 +13,7 @@ MAGICRC = Path(os.environ['PDK_ROOT']) / 'ihp-sg13g2' / 'libs.tech' / 'magic' / 
 UNIT = 200  # Magic internal units per um
 
 # WIRING SCHEME
-# Every finger is its own generated device. Source and drain stubs (metal2) run down to one metal3
+# Every unit is one generated device. Source and drain stubs (metal2) run down to one metal3
 # strap per net below the row, gate stubs run up to the gate straps above it, and every strap ends
 # on a metal2 spine of its net beside the rows, on the left or the right.
 PITCH = 200           # strap and spine pitch, wide to keep the coupling between outputs low
@@ -58,16 +58,18 @@ def read_netlist(cell):
 
 
 # PLACEMENT HELPERS
+# A row is a list of units. A unit is one generated device of one or more fingers, so the fingers
+# of a unit share their source and drain.
 def every(name):
     return [('all', name)]
 
 
-def one(name):
-    return [name]
-
-
 def half(name):
     return [('half', name)]
+
+
+def fingers(name, count):
+    return [(name, count)]
 
 
 def interleave(first, second, center=None):
@@ -75,26 +77,32 @@ def interleave(first, second, center=None):
 
 
 def expand(sequence, devices):
-    names = []
+    units = []
     for item in sequence:
-        if isinstance(item, str):
-            names.append(item)
-        elif item[0] == 'all':
-            names += [item[1]] * devices[item[1]].ng
+        if item[0] == 'all':
+            units.append((item[1], devices[item[1]].ng))
         elif item[0] == 'half':
-            names += [item[1]] * (devices[item[1]].ng // 2)
-        else:
+            units.append((item[1], devices[item[1]].ng // 2))
+        elif item[0] == 'interleave':
             _, first, second, center = item
             count = devices[first].ng
             assert devices[second].ng == count, (first, second)
-            first_half = ['ABBA'[index % 4] for index in range(count)]
+            # Two-finger units share their drain between the fingers and keep the source outside.
+            size = 2 if count % 2 == 0 else 1
+            first_half = ['ABBA'[index % 4] for index in range(count // size)]
             mirror = ['B' if side == 'A' else 'A' for side in reversed(first_half)]
             pick = {'A': first, 'B': second}
-            names += [pick[side] for side in first_half]
+            units += [(pick[side], size) for side in first_half]
             if center:
-                names.append(center)
-            names += [pick[side] for side in mirror]
-    return names
+                units.append((center, devices[center].ng))
+            units += [(pick[side], size) for side in mirror]
+        else:
+            units.append(item)
+    return units
+
+
+def drawn_fingers(sequence, devices, name):
+    return sum(count for unit, count in expand(sequence, devices) if unit == name)
 
 
 class Row:
@@ -108,10 +116,10 @@ class Row:
 # Spines: nets on the left and on the right, nearest the rows first; a net on both sides gets two.
 STAGE = dict(
     rows=[
-        Row('pmos', 'vdd', half('M1'), one('M9'), half('M1')),
+        Row('pmos', 'vdd', half('M1'), every('M9'), half('M1')),
         Row('pmos', 'common', interleave('M2', 'M3')),
-        Row('nmos', 'vss', one('M6'), interleave('M4', 'M5', center='M8'), one('M7')),
-        Row('nmos', 'vss', half('M10'), one('M11'), one('M12'), half('M10')),
+        Row('nmos', 'vss', every('M6'), interleave('M4', 'M5', center='M8'), every('M7')),
+        Row('nmos', 'vss', half('M10'), every('M11'), every('M12'), half('M10')),
     ],
     left=['outn', 'inp', 'common', 'vss', 'vdd', 'vbn', 'replica'],
     right=['outp', 'inn', 'common', 'vss', 'vdd', 'vbp', 'clamp_gate'],
@@ -121,12 +129,14 @@ COMPARATOR = dict(
     rows=[
         Row('pmos', 'vdd', every('Mtail')),
         Row('pmos', 'common', interleave('M1', 'M2')),
-        Row('nmos', 'vss', half('M5'), half('M6'), interleave('M3', 'M4'), half('M5'), half('M6')),
-        Row('nmos', 'vss', one('M7'), one('M8'), one('M12')),
-        Row('pmos', 'vdd', one('M9'), one('M10'), one('M11')),
+        Row('nmos', 'vss', fingers('M5', 2), fingers('M3', 2), fingers('M4', 1), every('Mclamp'),
+            fingers('M3', 1), fingers('M4', 2), fingers('M6', 2)),
+        Row('nmos', 'vss', every('M8'), every('Mcascode'), every('Mhold'), every('M12'), every('Mstarve')),
+        Row('pmos', 'vdd', every('Mrep'), every('Mready_load'), every('Mpull'), every('M11')),
+        Row('nmos', 'vss', every('Mshift'), every('Mreplica'), every('Mready')),
     ],
-    left=['load_inp', 'inp', 'common', 'vss', 'vdd', 'mirror', 'out'],
-    right=['load_inn', 'inn', 'common', 'vss', 'vdd', 'vbp', 'decision'],
+    left=['load_inp', 'sink', 'inp', 'common', 'clamp_gate', 'replica', 'ready_b', 'vss', 'vdd'],
+    right=['load_inn', 'decision', 'out', 'starve', 'inn', 'common', 'vss', 'vdd', 'vbp', 'vbn'],
 )
 
 PLANS = {'preamp_stage%d' % stage: STAGE for stage in (1, 2, 3, 4)}
@@ -136,12 +146,12 @@ PLANS['comparator'] = COMPARATOR
 # GENERATED DEVICES
 def generate(keys):
     script = ['drc off', 'cellname create scratch', 'load scratch', 'box 0 0 0 0']
-    for index, (kind, w, l) in enumerate(keys):
+    for index, (kind, w, l, nf) in enumerate(keys):
         script += [
             'set params [sg13g2::sg13_hv_%s_defaults]' % kind,
             'dict set params w %g' % w,
             'dict set params l %g' % l,
-            'dict set params nf 1',
+            'dict set params nf %d' % nf,
             'dict set params guard 0',
             'dict set params botc 0',
             'set inst [magic::gencell sg13g2::sg13_hv_%s device%d {*}$params]' % (kind, index),
@@ -156,24 +166,24 @@ def generate(keys):
 
 
 def read_device(name):
-    layers, labels, layer = {}, {}, None
+    layers, layer = {}, None
     for line in (LAYOUT / (name + '.mag')).read_text().splitlines():
         if line.startswith('<< '):
             layer = line[3:-3]
         elif line.startswith('rect '):
             layers.setdefault(layer, []).append([int(value) for value in line.split()[1:5]])
-        elif line.startswith('rlabel '):
-            parts = line.split()
-            labels[parts[-1]] = (int(parts[2]), int(parts[3]))
     outline = [rect for layer, rects in layers.items() if layer not in ('nwell', 'checkpaint') for rect in rects]
     diffusion = [rect for layer, rects in layers.items() if 'diff' in layer or layer.endswith('mos') for rect in rects]
+    contacts = [rect for layer, rects in layers.items() if layer.endswith('diffc') for rect in rects]
+    gates = layers['polycont']
     return dict(
         name=name,
         left=min(rect[0] for rect in outline), right=max(rect[2] for rect in outline),
         bottom=min(rect[1] for rect in diffusion), top=max(rect[3] for rect in diffusion),
         stripe_bottom=min(rect[1] for rect in layers['metal2']),
         pad_top=max(rect[3] for rect in layers['metal2']),
-        drain_x=labels['D'][0], source_x=labels['S'][0], gate=labels['G'],
+        columns=sorted((rect[0] + rect[2]) // 2 for rect in contacts),
+        gates=sorted(((rect[0] + rect[2]) // 2, (rect[1] + rect[3]) // 2) for rect in gates),
     )
 
 
@@ -196,26 +206,33 @@ class Drawing:
             self.lines.append('port make %d' % port)
 
 
+def column_nets(device, count, mirrored):
+    # Even units keep the source on both outer columns, so the drain gets the fewest columns.
+    if count % 2 == 0 or mirrored:
+        first, second = device.source, device.drain
+    else:
+        first, second = device.drain, device.source
+    return [first if index % 2 == 0 else second for index in range(count + 1)]
+
+
 def place_row(row, devices, library):
-    names = expand(row.sequence, devices)
-    first, last = devices[names[0]], devices[names[-1]]
-    slots = [('dummy', first)] + [('device', devices[name]) for name in names] + [('dummy', last)]
+    units = expand(row.sequence, devices)
+    first, last = devices[units[0][0]], devices[units[-1][0]]
+    slots = [('dummy', first, 1)] + [('device', devices[name], count) for name, count in units] + [('dummy', last, 1)]
     placed, x = [], 0
-    for index, (role, device) in enumerate(slots):
-        geometry = library[(device.kind, device.finger_w, device.l)]
+    for index, (role, device, count) in enumerate(slots):
+        geometry = library[(device.kind, device.finger_w, device.l, count)]
         x -= geometry['left']
         if role == 'dummy':
-            left, gate, right = row.rail, row.rail, row.rail
-        elif index < len(slots) / 2:
-            left, gate, right = device.drain, device.gate, device.source
+            nets, gate = [row.rail, row.rail], row.rail
         else:
-            # Fingers right of centre are drawn source first, so each side is the mirror of the other.
-            left, gate, right = device.source, device.gate, device.drain
-        placed.append(dict(x=x, geometry=geometry, left=left, gate=gate, right=right))
+            # Units right of centre are drawn source first, so each side is the mirror of the other.
+            nets, gate = column_nets(device, count, index >= len(slots) / 2), device.gate
+        placed.append(dict(x=x, geometry=geometry, columns=nets, gate=gate))
         x += geometry['right'] + FINGER_GAP
     width = x - FINGER_GAP
-    for finger in placed:
-        finger['x'] -= width // 2
+    for unit in placed:
+        unit['x'] -= width // 2
     return placed
 
 
@@ -224,11 +241,10 @@ def draw_cell(cell, library):
     plan = PLANS[cell]
     draw = Drawing()
     rows = [place_row(row, devices, library) for row in plan['rows']]
-    drawn = [name for row in plan['rows'] for name in expand(row.sequence, devices)]
     for name, device in devices.items():
-        if drawn.count(name) != device.ng:
-            sys.exit('%s: the plan draws %d fingers of %s, the schematic has %d'
-                     % (cell, drawn.count(name), name, device.ng))
+        drawn = sum(drawn_fingers(row.sequence, devices, name) for row in plan['rows'])
+        if drawn != device.ng:
+            sys.exit('%s: the plan draws %d fingers of %s, the schematic has %d' % (cell, drawn, name, device.ng))
     order = plan['left'] + [net for net in plan['right'] if net not in plan['left']]
 
     # ROWS, BOTTOM UP
@@ -237,38 +253,38 @@ def draw_cell(cell, library):
     y = 0
     bands = []
     for row, placed in reversed(list(zip(plan['rows'], rows))):
-        sd_nets = sorted({finger[side] for finger in placed for side in ('left', 'right')}, key=order.index)
-        gate_nets = sorted({finger['gate'] for finger in placed}, key=order.index)
+        sd_nets = sorted({net for unit in placed for net in unit['columns']}, key=order.index)
+        gate_nets = sorted({unit['gate'] for unit in placed}, key=order.index)
         sd_y = {net: y + index * PITCH for index, net in enumerate(sd_nets)}
-        lowest = max(-finger['geometry']['bottom'] for finger in placed)
+        lowest = max(-unit['geometry']['bottom'] for unit in placed)
         centre = y + len(sd_nets) * PITCH + STRAP_CLEARANCE + lowest
-        pad_top = centre + max(finger['geometry']['pad_top'] for finger in placed)
+        pad_top = centre + max(unit['geometry']['pad_top'] for unit in placed)
         gate_y = {net: pad_top + STRAP_CLEARANCE + index * PITCH for index, net in enumerate(gate_nets)}
         tap_y = pad_top + STRAP_CLEARANCE + len(gate_nets) * PITCH + STRAP_CLEARANCE
         y = tap_y + TAP_HEIGHT + ROW_GAP
 
-        for finger in placed:
-            geometry = finger['geometry']
-            x = finger['x']
+        for unit in placed:
+            geometry = unit['geometry']
+            x = unit['x']
             draw.lines.append('getcell %s child 0 0 parent %s %s' % (geometry['name'], um(x), um(centre)))
-            for side, offset in (('left', geometry['drain_x']), ('right', geometry['source_x'])):
-                net = finger[side]
+            for offset, net in zip(geometry['columns'], unit['columns']):
                 stub_x = x + offset
                 draw.paint('metal2', stub_x - STUB // 2, sd_y[net] - VIA // 2 - 10,
                            stub_x + STUB // 2, centre + geometry['stripe_bottom'] + 10)
                 draw.paint('via2', stub_x - VIA // 2, sd_y[net] - VIA // 2, stub_x + VIA // 2, sd_y[net] + VIA // 2)
                 straps.append((net, sd_y[net], stub_x))
-            gate_x, gate_pad = x + geometry['gate'][0], centre + geometry['gate'][1]
-            net = finger['gate']
-            draw.paint('metal2', gate_x - STUB // 2, gate_pad, gate_x + STUB // 2, gate_y[net] + VIA // 2 + 10)
-            draw.paint('via2', gate_x - VIA // 2, gate_y[net] - VIA // 2, gate_x + VIA // 2, gate_y[net] + VIA // 2)
-            straps.append((net, gate_y[net], gate_x))
+            net = unit['gate']
+            for gate_x, gate_pad in geometry['gates']:
+                gate_x, gate_pad = x + gate_x, centre + gate_pad
+                draw.paint('metal2', gate_x - STUB // 2, gate_pad, gate_x + STUB // 2, gate_y[net] + VIA // 2 + 10)
+                draw.paint('via2', gate_x - VIA // 2, gate_y[net] - VIA // 2, gate_x + VIA // 2, gate_y[net] + VIA // 2)
+                straps.append((net, gate_y[net], gate_x))
 
         # WELL AND TIES
-        left_edge = min(finger['x'] + finger['geometry']['left'] for finger in placed)
-        right_edge = max(finger['x'] + finger['geometry']['right'] for finger in placed)
+        left_edge = min(unit['x'] + unit['geometry']['left'] for unit in placed)
+        right_edge = max(unit['x'] + unit['geometry']['right'] for unit in placed)
         if row.kind == 'pmos':
-            bottom = centre + min(finger['geometry']['bottom'] for finger in placed)
+            bottom = centre + min(unit['geometry']['bottom'] for unit in placed)
             draw.paint('nwell', left_edge - 200, bottom - 200, right_edge + 200, tap_y + TAP_HEIGHT + 200)
             diffusion, contact = 'hvnsd', 'hvnsc'
         else:
@@ -343,13 +359,17 @@ def main(cells):
     keys = set()
     for cell in cells:
         _, devices = read_netlist(cell)
-        keys |= {(device.kind, device.finger_w, device.l) for device in devices.values()}
+        for row in PLANS[cell]['rows']:
+            units = expand(row.sequence, devices)
+            keys |= {(devices[name].kind, devices[name].finger_w, devices[name].l, count) for name, count in units}
+            keys |= {(devices[units[end][0]].kind, devices[units[end][0]].finger_w, devices[units[end][0]].l, 1)
+                     for end in (0, -1)}
     library = generate(sorted(keys))
     script = ['drc off']
     for cell in cells:
         script += ['cellname create %s' % cell, 'load %s' % cell, 'units microns']
         script += draw_cell(cell, library)
-        script += ['save %s' % cell]
+        script += ['save %s' % cell, 'gds write %s.gds' % cell]
     script += ['quit -noprompt']
     run_magic(script, 'cells.tcl')
 
