@@ -24,7 +24,10 @@ FINGER_GAP = 120      # between generated device outlines
 STRAP_CLEARANCE = 120 # from a device to its first strap
 TAP_HEIGHT = 100
 ROW_GAP = 500         # keeps wells of different nets 1.8 um apart
+WELL_MARGIN = 130     # the generator's own n-well enclosure of p+ diffusion, 0.62 um
 CHANNEL_GAP = 300
+SIGNAL_SPACE = 100
+SIGNALS = {'outp', 'outn', 'common', 'load_inp', 'load_inn', 'sink', 'decision'}
 
 
 def um(value):
@@ -154,6 +157,8 @@ def generate(keys):
             'dict set params nf %d' % nf,
             'dict set params guard 0',
             'dict set params botc 0',
+            'dict set params viasrc 20',
+            'dict set params viadrn 20',
             'set inst [magic::gencell sg13g2::sg13_hv_%s device%d {*}$params]' % (kind, index),
         ]
     script += ['writeall force', 'quit -noprompt']
@@ -236,6 +241,18 @@ def place_row(row, devices, library):
     return placed
 
 
+def stack(nets, start):
+    # A signal strap keeps an extra half pitch to each neighbour, because coupling between straps
+    # loads the outputs more than strap width does.
+    ys, y = {}, start
+    for index, net in enumerate(nets):
+        if index and (net in SIGNALS or nets[index - 1] in SIGNALS):
+            y += SIGNAL_SPACE
+        ys[net] = y
+        y += PITCH
+    return ys, y - start
+
+
 def draw_cell(cell, library):
     ports, devices = read_netlist(cell)
     plan = PLANS[cell]
@@ -255,12 +272,12 @@ def draw_cell(cell, library):
     for row, placed in reversed(list(zip(plan['rows'], rows))):
         sd_nets = sorted({net for unit in placed for net in unit['columns']}, key=order.index)
         gate_nets = sorted({unit['gate'] for unit in placed}, key=order.index)
-        sd_y = {net: y + index * PITCH for index, net in enumerate(sd_nets)}
+        sd_y, sd_height = stack(sd_nets, y)
         lowest = max(-unit['geometry']['bottom'] for unit in placed)
-        centre = y + len(sd_nets) * PITCH + STRAP_CLEARANCE + lowest
+        centre = y + sd_height + STRAP_CLEARANCE + lowest
         pad_top = centre + max(unit['geometry']['pad_top'] for unit in placed)
-        gate_y = {net: pad_top + STRAP_CLEARANCE + index * PITCH for index, net in enumerate(gate_nets)}
-        tap_y = pad_top + STRAP_CLEARANCE + len(gate_nets) * PITCH + STRAP_CLEARANCE
+        gate_y, gate_height = stack(gate_nets, pad_top + STRAP_CLEARANCE)
+        tap_y = pad_top + STRAP_CLEARANCE + gate_height + STRAP_CLEARANCE
         y = tap_y + TAP_HEIGHT + ROW_GAP
 
         for unit in placed:
@@ -285,7 +302,7 @@ def draw_cell(cell, library):
         right_edge = max(unit['x'] + unit['geometry']['right'] for unit in placed)
         if row.kind == 'pmos':
             bottom = centre + min(unit['geometry']['bottom'] for unit in placed)
-            draw.paint('nwell', left_edge - 200, bottom - 200, right_edge + 200, tap_y + TAP_HEIGHT + 200)
+            draw.paint('nwell', left_edge - WELL_MARGIN, bottom - WELL_MARGIN, right_edge + WELL_MARGIN, tap_y + TAP_HEIGHT + WELL_MARGIN)
             diffusion, contact = 'hvnsd', 'hvnsc'
         else:
             diffusion, contact = 'hvpsd', 'hvpsc'
@@ -312,10 +329,11 @@ def draw_cell(cell, library):
             reach = max(-left if sign < 0 else right for bottom, top, left, right in bands
                         if bottom <= high and low <= top)
             x = reach + CHANNEL_GAP
-            while any(abs(x - other) < PITCH and low <= other_high + PITCH and other_low <= high + PITCH
-                      for other, other_low, other_high in taken):
-                x += PITCH
-            taken.append((x, low, high))
+            while any(abs(x - other) < PITCH + (SIGNAL_SPACE if net in SIGNALS or other_net in SIGNALS else 0)
+                      and low <= other_high + PITCH and other_low <= high + PITCH
+                      for other, other_low, other_high, other_net in taken):
+                x += PITCH // 2
+            taken.append((x, low, high, net))
             spine_x.setdefault(net, []).append(sign * x)
             draw.paint('metal2', sign * x - STRAP // 2, low, sign * x + STRAP // 2, high)
     unplaced = {net for net, _, _ in straps} - set(spine_x)
