@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import re
 import subprocess
@@ -20,6 +21,7 @@ PITCH = 200           # strap and spine pitch, wide to keep the coupling between
 STRAP = 60            # strap and spine width
 STUB = 40             # stub width, as the generator's via columns
 VIA = 40              # via2 and via1 pad
+CONTACT_LENGTH = 0.6  # um, keeps the metal1 column above its minimum area
 FINGER_GAP = 120      # between generated device outlines
 STRAP_CLEARANCE = 120 # from a device to its first strap
 TAP_HEIGHT = 100
@@ -147,6 +149,12 @@ PLANS['comparator'] = COMPARATOR
 
 
 # GENERATED DEVICES
+def coverage(w):
+    # Contact columns cover only the middle of each finger, at least CONTACT_LENGTH, because the
+    # full-height metal1 columns couple to the neighbouring source and drain columns.
+    return min(100, max(20, math.ceil(100 * CONTACT_LENGTH / w)))
+
+
 def generate(keys):
     script = ['drc off', 'cellname create scratch', 'load scratch', 'box 0 0 0 0']
     for index, (kind, w, l, nf) in enumerate(keys):
@@ -157,8 +165,9 @@ def generate(keys):
             'dict set params nf %d' % nf,
             'dict set params guard 0',
             'dict set params botc 0',
-            'dict set params viasrc 20',
-            'dict set params viadrn 20',
+            'dict set params diffcov %d' % coverage(w),
+            'dict set params viasrc %d' % coverage(w),
+            'dict set params viadrn %d' % coverage(w),
             'set inst [magic::gencell sg13g2::sg13_hv_%s device%d {*}$params]' % (kind, index),
         ]
     script += ['writeall force', 'quit -noprompt']
