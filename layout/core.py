@@ -190,13 +190,19 @@ def read_device(name):
     diffusion = [rect for layer, rects in layers.items() if 'diff' in layer or layer.endswith('mos') for rect in rects]
     contacts = [rect for layer, rects in layers.items() if layer.endswith('diffc') for rect in rects]
     gates = layers['polycont']
+    columns = sorted((rect[0] + rect[2]) // 2 for rect in contacts)
+    stripes = [rect for rect in layers['metal2'] + layers['via1'] if (rect[0] + rect[2]) // 2 in columns]
+    pads = [rect for rect in layers['metal2'] if (rect[0] + rect[2]) // 2 not in columns]
     return dict(
         name=name,
         left=min(rect[0] for rect in outline), right=max(rect[2] for rect in outline),
         bottom=min(rect[1] for rect in diffusion), top=max(rect[3] for rect in diffusion),
-        stripe_bottom=min(rect[1] for rect in layers['metal2']),
+        stripe_bottom=min(rect[1] for rect in stripes),
+        stripe_top=max(rect[3] for rect in stripes),
+        pad_left=min(rect[0] for rect in pads), pad_right=max(rect[2] for rect in pads),
+        pad_bottom=min(rect[1] for rect in pads),
         pad_top=max(rect[3] for rect in layers['metal2']),
-        columns=sorted((rect[0] + rect[2]) // 2 for rect in contacts),
+        columns=columns,
         gates=sorted(((rect[0] + rect[2]) // 2, (rect[1] + rect[3]) // 2) for rect in gates),
     )
 
@@ -229,6 +235,10 @@ def column_nets(device, count, mirrored):
     return [first if index % 2 == 0 else second for index in range(count + 1)]
 
 
+def diode(device):
+    return device.gate == device.drain
+
+
 def place_row(row, devices, library):
     units = expand(row.sequence, devices)
     first, last = devices[units[0][0]], devices[units[-1][0]]
@@ -242,7 +252,7 @@ def place_row(row, devices, library):
         else:
             # Units right of centre are drawn source first, so each side is the mirror of the other.
             nets, gate = column_nets(device, count, index >= len(slots) / 2), device.gate
-        placed.append(dict(x=x, geometry=geometry, columns=nets, gate=gate))
+        placed.append(dict(x=x, geometry=geometry, columns=nets, gate=gate, diode=role == 'device' and diode(device)))
         x += geometry['right'] + FINGER_GAP
     width = x - FINGER_GAP
     for unit in placed:
@@ -280,7 +290,7 @@ def draw_cell(cell, library):
     bands = []
     for row, placed in reversed(list(zip(plan['rows'], rows))):
         sd_nets = sorted({net for unit in placed for net in unit['columns']}, key=order.index)
-        gate_nets = sorted({unit['gate'] for unit in placed}, key=order.index)
+        gate_nets = sorted({unit['gate'] for unit in placed if not unit['diode']}, key=order.index)
         sd_y, sd_height = stack(sd_nets, y)
         lowest = max(-unit['geometry']['bottom'] for unit in placed)
         centre = y + sd_height + STRAP_CLEARANCE + lowest
@@ -300,6 +310,16 @@ def draw_cell(cell, library):
                 draw.paint('via2', stub_x - VIA // 2, sd_y[net] - VIA // 2, stub_x + VIA // 2, sd_y[net] + VIA // 2)
                 straps.append((net, sd_y[net], stub_x))
             net = unit['gate']
+            if unit['diode']:
+                # A diode joins its gate pads to its own drain columns above the device, so its
+                # gate needs no strap of its own.
+                drains = [x + offset for offset, column in zip(geometry['columns'], unit['columns']) if column == net]
+                draw.paint('metal2', min(min(drains) - STUB // 2, x + geometry['pad_left']), centre + geometry['pad_bottom'],
+                           max(max(drains) + STUB // 2, x + geometry['pad_right']), centre + geometry['pad_top'])
+                for drain_x in drains:
+                    draw.paint('metal2', drain_x - STUB // 2, centre + geometry['stripe_top'] - 10,
+                               drain_x + STUB // 2, centre + geometry['pad_bottom'] + 10)
+                continue
             for gate_x, gate_pad in geometry['gates']:
                 gate_x, gate_pad = x + gate_x, centre + gate_pad
                 draw.paint('metal2', gate_x - STUB // 2, gate_pad, gate_x + STUB // 2, gate_y[net] + VIA // 2 + 10)
@@ -388,9 +408,9 @@ def main(cells):
         _, devices = read_netlist(cell)
         for row in PLANS[cell]['rows']:
             units = expand(row.sequence, devices)
-            keys |= {(devices[name].kind, devices[name].finger_w, devices[name].l, count) for name, count in units}
-            keys |= {(devices[units[end][0]].kind, devices[units[end][0]].finger_w, devices[units[end][0]].l, 1)
-                     for end in (0, -1)}
+            for name, count in units + [(units[0][0], 1), (units[-1][0], 1)]:
+                device = devices[name]
+                keys.add((device.kind, device.finger_w, device.l, count))
     library = generate(sorted(keys))
     script = ['drc off']
     for cell in cells:
