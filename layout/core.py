@@ -152,7 +152,7 @@ PLANS['comparator'] = COMPARATOR
 def coverage(w):
     # Contact columns cover only the middle of each finger, at least CONTACT_LENGTH, because the
     # full-height metal1 columns couple to the neighbouring source and drain columns.
-    return min(100, max(20, math.ceil(100 * CONTACT_LENGTH / w)))
+    return min(100, max(8, math.ceil(100 * CONTACT_LENGTH / w)))
 
 
 def generate(keys):
@@ -292,16 +292,18 @@ def draw_cell(cell, library):
         sd_nets = sorted({net for unit in placed for net in unit['columns']}, key=order.index)
         gate_nets = sorted({unit['gate'] for unit in placed if not unit['diode']}, key=order.index)
         sd_y, sd_height = stack(sd_nets, y)
-        lowest = max(-unit['geometry']['bottom'] for unit in placed)
-        centre = y + sd_height + STRAP_CLEARANCE + lowest
-        pad_top = centre + max(unit['geometry']['pad_top'] for unit in placed)
+        # Units stand on one diffusion line, which keeps the source and drain stubs short.
+        base = y + sd_height + STRAP_CLEARANCE
+        for unit in placed:
+            unit['y'] = base - unit['geometry']['bottom']
+        pad_top = max(unit['y'] + unit['geometry']['pad_top'] for unit in placed)
         gate_y, gate_height = stack(gate_nets, pad_top + STRAP_CLEARANCE)
         tap_y = pad_top + STRAP_CLEARANCE + gate_height + STRAP_CLEARANCE
         y = tap_y + TAP_HEIGHT + ROW_GAP
 
         for unit in placed:
             geometry = unit['geometry']
-            x = unit['x']
+            x, centre = unit['x'], unit['y']
             draw.lines.append('getcell %s child 0 0 parent %s %s' % (geometry['name'], um(x), um(centre)))
             for offset, net in zip(geometry['columns'], unit['columns']):
                 stub_x = x + offset
@@ -330,7 +332,7 @@ def draw_cell(cell, library):
         left_edge = min(unit['x'] + unit['geometry']['left'] for unit in placed)
         right_edge = max(unit['x'] + unit['geometry']['right'] for unit in placed)
         if row.kind == 'pmos':
-            bottom = centre + min(unit['geometry']['bottom'] for unit in placed)
+            bottom = base
             draw.paint('nwell', left_edge - WELL_MARGIN, bottom - WELL_MARGIN, right_edge + WELL_MARGIN, tap_y + TAP_HEIGHT + WELL_MARGIN)
             diffusion, contact = 'hvnsd', 'hvnsc'
         else:
