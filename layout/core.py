@@ -136,12 +136,12 @@ COMPARATOR = dict(
         Row('pmos', 'common', interleave('M1', 'M2')),
         Row('nmos', 'vss', fingers('M5', 2), fingers('M3', 2), fingers('M4', 1), every('Mclamp'),
             fingers('M3', 1), fingers('M4', 2), fingers('M6', 2)),
-        Row('nmos', 'vss', every('M8'), every('Mcascode'), every('Mhold'), every('M12'), every('Mstarve')),
+        Row('nmos', 'vss', every('Mstarve'), every('M8'), every('Mcascode'), every('Mhold'), every('M12')),
         Row('pmos', 'vdd', every('Mrep'), every('Mready_load'), every('Mpull'), every('M11')),
         Row('nmos', 'vss', every('Mshift'), every('Mreplica'), every('Mready')),
     ],
-    left=['load_inp', 'sink', 'inp', 'common', 'clamp_gate', 'replica', 'ready_b', 'vss', 'vdd'],
-    right=['load_inn', 'decision', 'out', 'starve', 'inn', 'common', 'vss', 'vdd', 'vbp', 'vbn'],
+    left=['load_inp', 'sink', 'starve', 'inp', 'common', 'clamp_gate', 'replica', 'ready_b', 'vss', 'vdd', 'vbn'],
+    right=['decision', 'load_inn', 'out', 'inn', 'common', 'vss', 'vdd', 'vbp'],
 )
 
 PLANS = {'preamp_stage%d' % stage: STAGE for stage in (1, 2, 3, 4)}
@@ -349,13 +349,18 @@ def draw_cell(cell, library):
         ys = [strap_y for strap_net, strap_y, _ in straps if strap_net == net]
         return ys + [tap_y for tap_net, tap_y, _, _ in taps if tap_net == net]
 
-    spine_x = {}
+    # An inner net on one strap needs no spine.
+    local = {net for net, _, _ in straps if net not in ports and len(set(net_ys(net))) == 1
+             and not any(tap_net == net for tap_net, _, _, _ in taps)}
+    spine_x = {net: [] for net in local}
     for side, nets, sign in (('left', plan['left'], -1), ('right', plan['right'], 1)):
         taken = []
         for net in nets:
             ys = net_ys(net)
             if not ys:
                 sys.exit('%s: net %s has a spine but nothing on it' % (cell, net))
+            if net in local:
+                continue
             low, high = min(ys) - STRAP, max(ys) + STRAP
             reach = max(-left if sign < 0 else right for bottom, top, left, right in bands
                         if bottom <= high and low <= top)
@@ -385,6 +390,8 @@ def draw_cell(cell, library):
 
     # LABELS
     for net, xs in spine_x.items():
+        if not xs:
+            continue
         ys = net_ys(net)
         port = ports.index(net) + 1 if net in ports else None
         draw.label(net, 'metal2', xs[0] - STRAP // 2, min(ys) - STRAP // 2, xs[0] + STRAP // 2, min(ys) + STRAP // 2, port)
