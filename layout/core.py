@@ -111,8 +111,8 @@ def drawn_fingers(sequence, devices, name):
 
 
 class Row:
-    def __init__(self, kind, rail, *sequence):
-        self.kind, self.rail = kind, rail
+    def __init__(self, kind, rail, *sequence, right=False):
+        self.kind, self.rail, self.right = kind, rail, right  # right: flush with the other right rows
         self.sequence = [item for part in sequence for item in part]
 
 
@@ -136,8 +136,9 @@ COMPARATOR = dict(
         Row('pmos', 'common', interleave('M1', 'M2')),
         Row('nmos', 'vss', fingers('M5', 2), fingers('M3', 2), fingers('M4', 1), every('Mclamp'),
             fingers('M3', 1), fingers('M4', 2), fingers('M6', 2)),
-        Row('nmos', 'vss', every('Mstarve'), every('M8'), every('Mcascode'), every('Mhold'), every('M12')),
-        Row('pmos', 'vdd', every('Mrep'), every('Mready_load'), every('Mpull'), every('M11')),
+        Row('nmos', 'vss', every('M8'), every('Mcascode'), every('Mhold'), right=True),
+        Row('pmos', 'vdd', every('Mrep'), every('Mready_load'), every('Mpull'), every('M11'), right=True),
+        Row('nmos', 'vss', every('Mstarve'), every('M12'), right=True),
         Row('nmos', 'vss', every('Mshift'), every('Mreplica'), every('Mready')),
     ],
     left=['load_inp', 'sink', 'starve', 'inp', 'common', 'clamp_gate', 'replica', 'ready_b', 'vss', 'vdd', 'vbn'],
@@ -277,6 +278,18 @@ def draw_cell(cell, library):
     plan = PLANS[cell]
     draw = Drawing()
     rows = [place_row(row, devices, library) for row in plan['rows']]
+
+    # RIGHT-ALIGNED ROWS
+    def right_edge(placed):
+        return max(unit['x'] + unit['geometry']['right'] for unit in placed)
+
+    flush = [placed for row, placed in zip(plan['rows'], rows) if row.right]
+    if flush:
+        edge = max(right_edge(placed) for placed in flush)
+        for placed in flush:
+            shift = edge - right_edge(placed)
+            for unit in placed:
+                unit['x'] += shift
     for name, device in devices.items():
         drawn = sum(drawn_fingers(row.sequence, devices, name) for row in plan['rows'])
         if drawn != device.ng:
