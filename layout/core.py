@@ -18,7 +18,9 @@ UNIT = 200  # Magic internal units per um
 # strap per net below the row, gate stubs run up to the gate straps above it, and every strap ends
 # on a metal2 spine of its net beside the rows, on the left or the right.
 PITCH = 200           # strap and spine pitch, wide to keep the coupling between outputs low
-STRAP = 60            # strap and spine width
+STRAP = 40            # strap and spine width
+END = 50              # strap and spine run past their last via, the kit's endcap enclosure
+SPINE_MIN = 160       # keeps the shortest spine above the metal2 minimum area
 STUB = 40             # stub width, as the generator's via columns
 VIA = 40              # via2 and via1 pad
 CONTACT_LENGTH = 0.6  # um, keeps the metal1 column above its minimum area
@@ -374,7 +376,9 @@ def draw_cell(cell, library):
                 sys.exit('%s: net %s has a spine but nothing on it' % (cell, net))
             if net in local:
                 continue
-            low, high = min(ys) - STRAP, max(ys) + STRAP
+            low, high = min(ys) - END, max(ys) + END
+            if high - low < SPINE_MIN:
+                low, high = (low + high - SPINE_MIN) // 2, (low + high + SPINE_MIN) // 2
             reach = max(-left if sign < 0 else right for bottom, top, left, right in bands
                         if bottom <= high and low <= top)
             x = reach + CHANNEL_GAP
@@ -392,12 +396,12 @@ def draw_cell(cell, library):
     # STRAPS
     for net, strap_y in sorted({(net, strap_y) for net, strap_y, _ in straps}):
         xs = [x for strap_net, other_y, x in straps if strap_net == net and other_y == strap_y] + spine_x[net]
-        draw.paint('metal3', min(xs) - STRAP // 2, strap_y - STRAP // 2, max(xs) + STRAP // 2, strap_y + STRAP // 2)
+        draw.paint('metal3', min(xs) - END, strap_y - STRAP // 2, max(xs) + END, strap_y + STRAP // 2)
         for x in spine_x[net]:
             draw.paint('via2', x - VIA // 2, strap_y - VIA // 2, x + VIA // 2, strap_y + VIA // 2)
     for net, tap_y, left_edge, right_edge in taps:
         xs = spine_x[net] + [left_edge, right_edge]
-        draw.paint('metal1', min(xs) - STRAP // 2, tap_y - 36, max(xs) + STRAP // 2, tap_y + 36)
+        draw.paint('metal1', min(xs) - END, tap_y - 36, max(xs) + END, tap_y + 36)
         for x in spine_x[net]:
             draw.paint('via1', x - VIA // 2, tap_y - VIA // 2, x + VIA // 2, tap_y + VIA // 2)
 
