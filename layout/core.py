@@ -16,7 +16,8 @@ UNIT = 200  # Magic internal units per um
 # WIRING SCHEME
 # Every unit is one generated device. Source and drain stubs (metal2) run down to one metal3
 # strap per net below the row, gate stubs run up to the gate straps above it, and every strap ends
-# on a metal2 spine of its net beside the rows, on the left or the right.
+# on a metal2 spine of its net beside the rows, on the left or the right. A diode joins its gate
+# to its drain above the device, and an inner net on a single strap has no spine.
 PITCH = 200           # strap and spine pitch, wide to keep the coupling between outputs low
 STRAP = 40            # strap and spine width
 END = 50              # strap and spine run past their last via, the kit's endcap enclosure
@@ -28,9 +29,9 @@ FINGER_GAP = 120      # between generated device outlines
 STRAP_CLEARANCE = 120 # from a device to its first strap
 TAP_HEIGHT = 100
 ROW_GAP = 500         # keeps wells of different nets 1.8 um apart
-WELL_MARGIN = 130     # the generator's own n-well enclosure of p+ diffusion, 0.62 um
+WELL_MARGIN = 130     # just over the generator's own n-well enclosure of p+ diffusion (0.62 um)
 CHANNEL_GAP = 300
-SIGNAL_SPACE = 100
+SIGNAL_SPACE = 100    # extra space on each side of a signal strap or spine
 SIGNALS = {'outp', 'outn', 'common', 'load_inp', 'load_inn', 'sink', 'decision'}
 
 
@@ -121,6 +122,7 @@ class Row:
 # PLACEMENT PLANS
 # Rows are listed top to bottom. Each row takes a dummy at both ends, tied to its rail.
 # Spines: nets on the left and on the right, nearest the rows first; a net on both sides gets two.
+# The same lists set the order of the straps in each channel, so inner nets are listed too.
 STAGE = dict(
     rows=[
         Row('pmos', 'vdd', half('M1'), every('M9'), half('M1')),
@@ -264,8 +266,7 @@ def place_row(row, devices, library):
 
 
 def stack(nets, start):
-    # A signal strap keeps an extra half pitch to each neighbour, because coupling between straps
-    # loads the outputs more than strap width does.
+    # Coupling between straps loads the outputs more than strap width does.
     ys, y = {}, start
     for index, net in enumerate(nets):
         if index and (net in SIGNALS or nets[index - 1] in SIGNALS):
