@@ -1,36 +1,48 @@
 # Core layout
 
-The four preamplifier stages and the comparator are drawn in Magic by layout/core.py, which `make layout` runs after the netlists. The script reads every device size from build/netlist/CELL.spice, generates each finger with the PDK's Magic device generator (nf 1, guard 0, gate contact on top only), and places the fingers in rows. It holds only a placement plan and one wiring scheme, so a change of width, length or finger count in a schematic needs no change in the script. It stops if a plan draws a different number of fingers of a device than the schematic has. build/layout holds the result, and `make layout-png` renders the pictures under doc/layout from the GDS that `signoff extract` writes.
+The four preamplifier stages and the comparator are drawn in Magic by layout/core.py, which `make layout` runs after the netlists. The script reads every device size from build/netlist/CELL.spice and places each device as one or more units in rows. A unit is one device from the PDK's Magic generator with nf fingers (guard 0, gate contacts on top only), so its fingers share source and drain. LVS merges the parallel fingers of all units of a device into its one schematic device with ng fingers. The script holds only a placement plan and one wiring scheme, so a change of width or length in a schematic needs no change in the script. It stops if a plan draws a different number of fingers of a device than the schematic has. `make layout` writes build/layout/CELL.mag and CELL.gds, and `make layout-png` renders the pictures under doc/layout from the GDS that `signoff extract` writes.
 
 ## Wiring scheme
 
-Every cell is built from rows of single fingers, with the same wiring in every row:
+Every row has the same wiring:
 
-- The source and drain of each finger get a Metal2 stub that runs down to one Metal3 strap per net below the row.
+- The source and drain columns of each unit get a Metal2 stub that runs down to one Metal3 strap per net below the row.
 - The gate of each finger gets a Metal2 stub that runs up to one Metal3 strap per gate net above the row.
-- Each strap ends on a vertical Metal2 spine of its net, which stands on the left or the right of the rows that it serves. Nets on both sides (vdd, vss, common) get a spine on each side, and their straps span the whole row.
-- Straps and spines are 0.3 um wide on a 1.0 um pitch. The wide pitch was chosen because a 0.6 um pitch put about 25% more delay on the core (see Results).
+- A diode-connected unit joins its gate pads to its drain columns on Metal2 just above the device and has no gate strap.
+- Each strap ends on a vertical Metal2 spine of its net, which stands on the left or the right of the rows that it serves. Nets on both sides (vdd, vss, common) get a spine on each side, and their straps span the whole row. An inner net that has only one strap (the comparator's sink and starve) has no spine.
+- Straps and spines are 0.2 um wide on a 1.0 um pitch. Signal straps and spines (each stage's outp, outn and common, and the comparator's common, load_inp, load_inn, sink and decision) keep an extra 0.5 um to their neighbours.
 - Each row has a tie strip above its gate straps: an n+ tie in the n-well of a PMOS row, a p+ substrate tie beside an NMOS row. Its Metal1 runs out to the spines of the row's rail.
-- Every row ends in a dummy finger on each side, the size of its neighbour, with gate, source and drain on the row's rail, so LVS drops it as a shorted device.
+- Every row ends in a single-finger dummy on each side, the size of its neighbour, with gate, source and drain on the row's rail, so LVS drops it as a shorted device.
+
+Three choices in the device drawing keep the output nodes light:
+
+- A unit with an even number of fingers has the source on both outer columns, so the drain gets the fewest columns.
+- The diffusion contacts and the via stack cover only the middle of each finger, 8% of its width or 0.6 um, whichever is longer. Full-height contact columns coupled each drain to the source columns beside it. The 0.6 um keeps the Metal1 column above its minimum area.
+- The units of a row stand on one line at the bottom of their diffusion, so the stubs to the straps below are short.
 
 Port labels sit on the Metal2 spines in the top cell.
 
 ## Floorplan and matching
 
-Rows are listed from top to bottom. A, B are the two sides of a pair. Every pattern reads the same mirrored with its sides exchanged, so outp and outn see mirror-image stubs, equal strap lengths and spines at mirror positions.
+Rows are listed from top to bottom. A, B are the two sides of a pair.
 
 | Row | preamp_stage1 to preamp_stage4 | comparator |
 |---|---|---|
 | 1, n-well on vdd | tail M1 in two halves around the replica unit M9 | tail Mtail |
 | 2, n-well on common | input pair M2, M3 | input pair M1, M2 |
-| 3, substrate | bleed M6, diodes M4, M5 with the clamp M8 at the centre, bleed M7 | cross pair M5, M6 around the diodes M3, M4 |
-| 4, substrate | level shift M10 in two halves around M11, M12 | M7, M8, M12 |
-| 5, n-well on vdd | | M9, M10, M11 |
+| 3, substrate | bleed M6, diodes M4, M5 with the clamp M8 at the centre, bleed M7 | M5, M3, M4, Mclamp, M3, M4, M6 |
+| 4, substrate | level shift M10 in two halves around M11, M12 | sink M8, Mcascode, Mhold |
+| 5, n-well on vdd | | Mrep, Mready_load, pull-up Mpull, M11 |
+| 6, substrate | | Mstarve, M12 |
+| 7, substrate | | Mshift, Mreplica, Mready |
 
-- The input pairs follow an ABBA pattern in the first half of the row and its mirror with the sides exchanged in the second (ABBABAAB at four fingers a side, which is common-centroid, and ABAB at two). The diodes follow the same rule.
-- The bleeds of the two sides flank the diodes at equal distance from the centre, and the comparator's cross pair does the same around its diodes.
+- The input pairs are built from two-finger units with the common source outside and the drain in the middle. A pair follows an ABBA pattern in the first half of the row and its mirror with the sides exchanged in the second: ABBAAB in stage 1 (three units a side), ABAB in stage 2 and in the comparator, AB in stages 3 and 4 (one unit a side).
+- Every pattern reads the same mirrored with its sides exchanged, so the two outputs of a stage, and load_inp and load_inn, see mirror-image stubs, equal strap lengths and spines at mirror positions.
+- ABBAAB is not common-centroid, because three units a side cannot be, and its centroids are a third of a unit pitch apart. Stages 3 and 4 keep one unit a side, because single-finger ABAB there put the slow_hot delay back over the limit (8.58 ns), and their offset is divided by the gain of the stages ahead of them.
+- The stage diodes follow the pair rule around the clamp. The bleeds of the two sides flank them at equal distance from the centre.
+- The comparator's diodes and cross pair are interdigitated in units of two and one fingers around Mclamp (fingers 2, 2, 1, 1, 1, 2, 2), and the row is its own mirror with the sides exchanged.
 - The dummies of the pair row are tied to common, not vdd, because a p+ region on vdd inside the common-source well would forward-bias the well junction.
-- The comparator's mirror stage and output inverter take the bottom two rows, next to each other, so that the mirror, decision and out nets stay short.
+- Rows 4 to 6 of the comparator are flush right, with the decision devices at their right ends beside the decision spine. The output inverter has a row of its own below the pull-up, so the decision gate straps of M11 and M12 lie in the channels next to the drain straps of Mpull. Note that load_inn also drives the gates of M8 in row 4, so it carries one strap more than load_inp.
 
 ## Areas
 
@@ -38,13 +50,13 @@ Each area is the bounding box reported by the lvs check as CELL.area_um2.
 
 | Cell | Area (um2) |
 |---|---|
-| preamp_stage1 | 7462 |
-| preamp_stage2 | 6236 |
-| preamp_stage3 | 4854 |
-| preamp_stage4 | 3890 |
-| comparator | 3002 |
+| preamp_stage1 | 5921 |
+| preamp_stage2 | 5024 |
+| preamp_stage3 | 3989 |
+| preamp_stage4 | 3295 |
+| comparator | 4365 |
 
-The cells are large for their device area because every finger has its own diffusion and every net its own straps. The widest row (the tail) sets the width of each stage.
+The widest row (the tail) sets the width of each stage. The comparator is taller than before because it has seven rows.
 
 ## Checks
 
@@ -54,16 +66,44 @@ The layout fault tests/faults/pair_well_on_vdd.patch gives the pair row of every
 
 ## Results
 
+All figures in this section come from the extracted layout, from `signoff run signoff/core.toml -j 3` at commit b204407, except the schematic row.
+
 | Check | Result |
 |---|---|
 | DRC, every cell | 0 errors |
 | LVS, every cell | match |
+| layout fault pair_well_on_vdd | caught by lvs |
 
 | core_delay (ns), limit 8.5 | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| extracted layout | 9.79 | 8.93 | 11.30 | 10.91 |
+| extracted layout | 7.28 | 6.62 | 8.43 | 8.23 |
+| schematic | 7.09 | 6.38 | 8.20 | 8.11 |
 
-The row is missed at every corner, worst at slow_hot, and stands in signoff/pending. The schematic of the same five cells gives 7.68 ns at typical. The extracted delay grew from 13.7 ns at typical in the first layout, with all spines in a channel outside the widest row and a 0.6 um pitch, to 12.5 ns with spines beside the rows they serve, and to 9.8 ns with the 1.0 um pitch and the comparator's mirror in its own row. At the last step each stage 1 output still carried about 48 fF of wiring and coupling (26 fF to vss and 17 fF to the common-source well), and each comparator load node about 21 fF. Separate fingers also double the drain junction area against shared diffusion. Fingers that share diffusion inside each device would cut both, and that is the next change to the layout.
+The row is met at every corner, with 0.07 ns to spare at slow_hot. The schematic row is `signoff sim` of the same bench on the schematics of the five cells, with the configuration's layout key emptied. Wiring capacitance in the extracted netlists (CELL.wiring_fF of the pex check) is 149, 118, 102 and 85 fF for stages 1 to 4 and 135 fF for the comparator. Each stage 1 output carries 17 to 18 fF of wiring and coupling, the comparator's load_inp and load_inn 11 and 15 fF, and its decision node 8 fF.
+
+The decision node dominates the delay. Deleting the extracted wiring capacitors of one net at a time from the slow_hot deck moved the delay by about 0.1 ns per fF on decision, and by far less on the load nodes and on the stage outputs.
+
+## Attempts
+
+| Attempt | typical | slow_cold | slow_hot | fast_hot | Run |
+|---|---|---|---|---|---|
+| 1 | 9.79 | 8.93 | 11.30 | 10.91 | `signoff run signoff/core.toml` at commit 69d66d1 |
+| 2 | 7.28 | 6.62 | 8.43 | 8.23 | `signoff run signoff/core.toml -j 3` at commit b204407 |
+
+Attempt 1 drew every finger as its own device with its own diffusion, and the comparator was the earlier circuit without the clamp, the cascoded sink and the pull-up current source. Each stage 1 output carried about 48 fF of wiring and coupling (26 fF to vss and 17 fF to the common-source well), each comparator load node about 21 fF, and the drain junction area was about twice that of shared diffusion. The schematic then gave 7.68 ns at typical. Before that, the delay had come down from 13.7 ns at typical, with all spines in a channel outside the widest row and a 0.6 um pitch, to 12.5 ns with spines beside the rows they serve, and to 9.8 ns with the 1.0 um pitch.
+
+Attempt 2 redrew the comparator for its present schematic and changed the wiring step by step. Each step was measured with a full run at its commit.
+
+| Step | Commit | typical | slow_hot |
+|---|---|---|---|
+| shared diffusion in multi-finger units, new comparator | 3ab8845 | 8.50 | 9.79 |
+| shorter via columns, extra space around signal straps and spines | dc06526 | 8.09 | 9.34 |
+| contacts in the middle of each finger | 147bdc9 | 7.81 | 9.01 |
+| diode gates joined to their drains, no gate strap | becca27 | 7.72 | 8.89 |
+| units on one diffusion line | 9d18e6e | 7.67 | 8.84 |
+| decision devices beside their spine, no spine for one-strap nets | 4e7d1c3 | 7.59 | 8.73 |
+| inverter in its own row, decision rows flush right | cc930c6 | 7.34 | 8.50 |
+| straps and spines 0.2 um wide with endcaps | 345dc31 | 7.28 | 8.43 |
 
 ## Rule counts
 
