@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import re
 import subprocess
@@ -13,18 +14,25 @@ MAGICRC = Path(os.environ['PDK_ROOT']) / 'ihp-sg13g2' / 'libs.tech' / 'magic' / 
 UNIT = 200  # Magic internal units per um
 
 # WIRING SCHEME
-# Every finger is its own generated device. Source and drain stubs (metal2) run down to one metal3
+# Every unit is one generated device. Source and drain stubs (metal2) run down to one metal3
 # strap per net below the row, gate stubs run up to the gate straps above it, and every strap ends
-# on a metal2 spine of its net beside the rows, on the left or the right.
+# on a metal2 spine of its net beside the rows, on the left or the right. A diode joins its gate
+# to its drain above the device, and an inner net on a single strap has no spine.
 PITCH = 200           # strap and spine pitch, wide to keep the coupling between outputs low
-STRAP = 60            # strap and spine width
+STRAP = 40            # strap and spine width
+END = 50              # strap and spine run past their last via, the kit's endcap enclosure
+SPINE_MIN = 160       # keeps the shortest spine above the metal2 minimum area
 STUB = 40             # stub width, as the generator's via columns
 VIA = 40              # via2 and via1 pad
+CONTACT_LENGTH = 0.6  # um, keeps the metal1 column above its minimum area
 FINGER_GAP = 120      # between generated device outlines
 STRAP_CLEARANCE = 120 # from a device to its first strap
 TAP_HEIGHT = 100
 ROW_GAP = 500         # keeps wells of different nets 1.8 um apart
+WELL_MARGIN = 130     # just over the generator's own n-well enclosure of p+ diffusion (0.62 um)
 CHANNEL_GAP = 300
+SIGNAL_SPACE = 100    # extra space on each side of a signal strap or spine
+SIGNALS = {'outp', 'outn', 'common', 'load_inp', 'load_inn', 'sink', 'decision'}
 
 
 def um(value):
@@ -58,16 +66,18 @@ def read_netlist(cell):
 
 
 # PLACEMENT HELPERS
+# A row is a list of units. A unit is one generated device of one or more fingers, so the fingers
+# of a unit share their source and drain.
 def every(name):
     return [('all', name)]
 
 
-def one(name):
-    return [name]
-
-
 def half(name):
     return [('half', name)]
+
+
+def fingers(name, count):
+    return [(name, count)]
 
 
 def interleave(first, second, center=None):
@@ -75,43 +85,50 @@ def interleave(first, second, center=None):
 
 
 def expand(sequence, devices):
-    names = []
+    units = []
     for item in sequence:
-        if isinstance(item, str):
-            names.append(item)
-        elif item[0] == 'all':
-            names += [item[1]] * devices[item[1]].ng
+        if item[0] == 'all':
+            units.append((item[1], devices[item[1]].ng))
         elif item[0] == 'half':
-            names += [item[1]] * (devices[item[1]].ng // 2)
-        else:
+            units.append((item[1], devices[item[1]].ng // 2))
+        elif item[0] == 'interleave':
             _, first, second, center = item
             count = devices[first].ng
             assert devices[second].ng == count, (first, second)
-            first_half = ['ABBA'[index % 4] for index in range(count)]
+            # Two-finger units share their drain between the fingers and keep the source outside.
+            size = 2 if count % 2 == 0 else 1
+            first_half = ['ABBA'[index % 4] for index in range(count // size)]
             mirror = ['B' if side == 'A' else 'A' for side in reversed(first_half)]
             pick = {'A': first, 'B': second}
-            names += [pick[side] for side in first_half]
+            units += [(pick[side], size) for side in first_half]
             if center:
-                names.append(center)
-            names += [pick[side] for side in mirror]
-    return names
+                units.append((center, devices[center].ng))
+            units += [(pick[side], size) for side in mirror]
+        else:
+            units.append(item)
+    return units
+
+
+def drawn_fingers(sequence, devices, name):
+    return sum(count for unit, count in expand(sequence, devices) if unit == name)
 
 
 class Row:
-    def __init__(self, kind, rail, *sequence):
-        self.kind, self.rail = kind, rail
+    def __init__(self, kind, rail, *sequence, right=False):
+        self.kind, self.rail, self.right = kind, rail, right  # right: flush with the other right rows
         self.sequence = [item for part in sequence for item in part]
 
 
 # PLACEMENT PLANS
 # Rows are listed top to bottom. Each row takes a dummy at both ends, tied to its rail.
 # Spines: nets on the left and on the right, nearest the rows first; a net on both sides gets two.
+# The same lists set the order of the straps in each channel, so inner nets are listed too.
 STAGE = dict(
     rows=[
-        Row('pmos', 'vdd', half('M1'), one('M9'), half('M1')),
+        Row('pmos', 'vdd', half('M1'), every('M9'), half('M1')),
         Row('pmos', 'common', interleave('M2', 'M3')),
-        Row('nmos', 'vss', one('M6'), interleave('M4', 'M5', center='M8'), one('M7')),
-        Row('nmos', 'vss', half('M10'), one('M11'), one('M12'), half('M10')),
+        Row('nmos', 'vss', every('M6'), interleave('M4', 'M5', center='M8'), every('M7')),
+        Row('nmos', 'vss', half('M10'), every('M11'), every('M12'), half('M10')),
     ],
     left=['outn', 'inp', 'common', 'vss', 'vdd', 'vbn', 'replica'],
     right=['outp', 'inn', 'common', 'vss', 'vdd', 'vbp', 'clamp_gate'],
@@ -121,12 +138,15 @@ COMPARATOR = dict(
     rows=[
         Row('pmos', 'vdd', every('Mtail')),
         Row('pmos', 'common', interleave('M1', 'M2')),
-        Row('nmos', 'vss', half('M5'), half('M6'), interleave('M3', 'M4'), half('M5'), half('M6')),
-        Row('nmos', 'vss', one('M7'), one('M8'), one('M12')),
-        Row('pmos', 'vdd', one('M9'), one('M10'), one('M11')),
+        Row('nmos', 'vss', fingers('M5', 2), fingers('M3', 2), fingers('M4', 1), every('Mclamp'),
+            fingers('M3', 1), fingers('M4', 2), fingers('M6', 2)),
+        Row('nmos', 'vss', every('M8'), every('Mcascode'), every('Mhold'), right=True),
+        Row('pmos', 'vdd', every('Mrep'), every('Mready_load'), every('Mpull'), every('M11'), right=True),
+        Row('nmos', 'vss', every('Mstarve'), every('M12'), right=True),
+        Row('nmos', 'vss', every('Mshift'), every('Mreplica'), every('Mready')),
     ],
-    left=['load_inp', 'inp', 'common', 'vss', 'vdd', 'mirror', 'out'],
-    right=['load_inn', 'inn', 'common', 'vss', 'vdd', 'vbp', 'decision'],
+    left=['load_inp', 'sink', 'starve', 'inp', 'common', 'clamp_gate', 'replica', 'ready_b', 'vss', 'vdd', 'vbn'],
+    right=['decision', 'load_inn', 'out', 'inn', 'common', 'vss', 'vdd', 'vbp'],
 )
 
 PLANS = {'preamp_stage%d' % stage: STAGE for stage in (1, 2, 3, 4)}
@@ -134,16 +154,25 @@ PLANS['comparator'] = COMPARATOR
 
 
 # GENERATED DEVICES
+def coverage(w):
+    # Contact columns cover only the middle of each finger, at least CONTACT_LENGTH, because the
+    # full-height metal1 columns couple to the neighbouring source and drain columns.
+    return min(100, max(8, math.ceil(100 * CONTACT_LENGTH / w)))
+
+
 def generate(keys):
     script = ['drc off', 'cellname create scratch', 'load scratch', 'box 0 0 0 0']
-    for index, (kind, w, l) in enumerate(keys):
+    for index, (kind, w, l, nf) in enumerate(keys):
         script += [
             'set params [sg13g2::sg13_hv_%s_defaults]' % kind,
             'dict set params w %g' % w,
             'dict set params l %g' % l,
-            'dict set params nf 1',
+            'dict set params nf %d' % nf,
             'dict set params guard 0',
             'dict set params botc 0',
+            'dict set params diffcov %d' % coverage(w),
+            'dict set params viasrc %d' % coverage(w),
+            'dict set params viadrn %d' % coverage(w),
             'set inst [magic::gencell sg13g2::sg13_hv_%s device%d {*}$params]' % (kind, index),
         ]
     script += ['writeall force', 'quit -noprompt']
@@ -156,24 +185,30 @@ def generate(keys):
 
 
 def read_device(name):
-    layers, labels, layer = {}, {}, None
+    layers, layer = {}, None
     for line in (LAYOUT / (name + '.mag')).read_text().splitlines():
         if line.startswith('<< '):
             layer = line[3:-3]
         elif line.startswith('rect '):
             layers.setdefault(layer, []).append([int(value) for value in line.split()[1:5]])
-        elif line.startswith('rlabel '):
-            parts = line.split()
-            labels[parts[-1]] = (int(parts[2]), int(parts[3]))
     outline = [rect for layer, rects in layers.items() if layer not in ('nwell', 'checkpaint') for rect in rects]
     diffusion = [rect for layer, rects in layers.items() if 'diff' in layer or layer.endswith('mos') for rect in rects]
+    contacts = [rect for layer, rects in layers.items() if layer.endswith('diffc') for rect in rects]
+    gates = layers['polycont']
+    columns = sorted((rect[0] + rect[2]) // 2 for rect in contacts)
+    stripes = [rect for rect in layers['metal2'] + layers['via1'] if (rect[0] + rect[2]) // 2 in columns]
+    pads = [rect for rect in layers['metal2'] if (rect[0] + rect[2]) // 2 not in columns]
     return dict(
         name=name,
         left=min(rect[0] for rect in outline), right=max(rect[2] for rect in outline),
         bottom=min(rect[1] for rect in diffusion), top=max(rect[3] for rect in diffusion),
-        stripe_bottom=min(rect[1] for rect in layers['metal2']),
+        stripe_bottom=min(rect[1] for rect in stripes),
+        stripe_top=max(rect[3] for rect in stripes),
+        pad_left=min(rect[0] for rect in pads), pad_right=max(rect[2] for rect in pads),
+        pad_bottom=min(rect[1] for rect in pads),
         pad_top=max(rect[3] for rect in layers['metal2']),
-        drain_x=labels['D'][0], source_x=labels['S'][0], gate=labels['G'],
+        columns=columns,
+        gates=sorted(((rect[0] + rect[2]) // 2, (rect[1] + rect[3]) // 2) for rect in gates),
     )
 
 
@@ -196,27 +231,49 @@ class Drawing:
             self.lines.append('port make %d' % port)
 
 
+def column_nets(device, count, mirrored):
+    # Even units keep the source on both outer columns, so the drain gets the fewest columns.
+    if count % 2 == 0 or mirrored:
+        first, second = device.source, device.drain
+    else:
+        first, second = device.drain, device.source
+    return [first if index % 2 == 0 else second for index in range(count + 1)]
+
+
+def diode(device):
+    return device.gate == device.drain
+
+
 def place_row(row, devices, library):
-    names = expand(row.sequence, devices)
-    first, last = devices[names[0]], devices[names[-1]]
-    slots = [('dummy', first)] + [('device', devices[name]) for name in names] + [('dummy', last)]
+    units = expand(row.sequence, devices)
+    first, last = devices[units[0][0]], devices[units[-1][0]]
+    slots = [('dummy', first, 1)] + [('device', devices[name], count) for name, count in units] + [('dummy', last, 1)]
     placed, x = [], 0
-    for index, (role, device) in enumerate(slots):
-        geometry = library[(device.kind, device.finger_w, device.l)]
+    for index, (role, device, count) in enumerate(slots):
+        geometry = library[(device.kind, device.finger_w, device.l, count)]
         x -= geometry['left']
         if role == 'dummy':
-            left, gate, right = row.rail, row.rail, row.rail
-        elif index < len(slots) / 2:
-            left, gate, right = device.drain, device.gate, device.source
+            nets, gate = [row.rail, row.rail], row.rail
         else:
-            # Fingers right of centre are drawn source first, so each side is the mirror of the other.
-            left, gate, right = device.source, device.gate, device.drain
-        placed.append(dict(x=x, geometry=geometry, left=left, gate=gate, right=right))
+            # Units right of centre are drawn source first, so each side is the mirror of the other.
+            nets, gate = column_nets(device, count, index >= len(slots) / 2), device.gate
+        placed.append(dict(x=x, geometry=geometry, columns=nets, gate=gate, diode=role == 'device' and diode(device)))
         x += geometry['right'] + FINGER_GAP
     width = x - FINGER_GAP
-    for finger in placed:
-        finger['x'] -= width // 2
+    for unit in placed:
+        unit['x'] -= width // 2
     return placed
+
+
+def stack(nets, start):
+    # Coupling between straps loads the outputs more than strap width does.
+    ys, y = {}, start
+    for index, net in enumerate(nets):
+        if index and (net in SIGNALS or nets[index - 1] in SIGNALS):
+            y += SIGNAL_SPACE
+        ys[net] = y
+        y += PITCH
+    return ys, y - start
 
 
 def draw_cell(cell, library):
@@ -224,11 +281,22 @@ def draw_cell(cell, library):
     plan = PLANS[cell]
     draw = Drawing()
     rows = [place_row(row, devices, library) for row in plan['rows']]
-    drawn = [name for row in plan['rows'] for name in expand(row.sequence, devices)]
+
+    # RIGHT-ALIGNED ROWS
+    def right_edge(placed):
+        return max(unit['x'] + unit['geometry']['right'] for unit in placed)
+
+    flush = [placed for row, placed in zip(plan['rows'], rows) if row.right]
+    if flush:
+        edge = max(right_edge(placed) for placed in flush)
+        for placed in flush:
+            shift = edge - right_edge(placed)
+            for unit in placed:
+                unit['x'] += shift
     for name, device in devices.items():
-        if drawn.count(name) != device.ng:
-            sys.exit('%s: the plan draws %d fingers of %s, the schematic has %d'
-                     % (cell, drawn.count(name), name, device.ng))
+        drawn = sum(drawn_fingers(row.sequence, devices, name) for row in plan['rows'])
+        if drawn != device.ng:
+            sys.exit('%s: the plan draws %d fingers of %s, the schematic has %d' % (cell, drawn, name, device.ng))
     order = plan['left'] + [net for net in plan['right'] if net not in plan['left']]
 
     # ROWS, BOTTOM UP
@@ -237,39 +305,51 @@ def draw_cell(cell, library):
     y = 0
     bands = []
     for row, placed in reversed(list(zip(plan['rows'], rows))):
-        sd_nets = sorted({finger[side] for finger in placed for side in ('left', 'right')}, key=order.index)
-        gate_nets = sorted({finger['gate'] for finger in placed}, key=order.index)
-        sd_y = {net: y + index * PITCH for index, net in enumerate(sd_nets)}
-        lowest = max(-finger['geometry']['bottom'] for finger in placed)
-        centre = y + len(sd_nets) * PITCH + STRAP_CLEARANCE + lowest
-        pad_top = centre + max(finger['geometry']['pad_top'] for finger in placed)
-        gate_y = {net: pad_top + STRAP_CLEARANCE + index * PITCH for index, net in enumerate(gate_nets)}
-        tap_y = pad_top + STRAP_CLEARANCE + len(gate_nets) * PITCH + STRAP_CLEARANCE
+        sd_nets = sorted({net for unit in placed for net in unit['columns']}, key=order.index)
+        gate_nets = sorted({unit['gate'] for unit in placed if not unit['diode']}, key=order.index)
+        sd_y, sd_height = stack(sd_nets, y)
+        # Units stand on one diffusion line, which keeps the source and drain stubs short.
+        base = y + sd_height + STRAP_CLEARANCE
+        for unit in placed:
+            unit['y'] = base - unit['geometry']['bottom']
+        pad_top = max(unit['y'] + unit['geometry']['pad_top'] for unit in placed)
+        gate_y, gate_height = stack(gate_nets, pad_top + STRAP_CLEARANCE)
+        tap_y = pad_top + STRAP_CLEARANCE + gate_height + STRAP_CLEARANCE
         y = tap_y + TAP_HEIGHT + ROW_GAP
 
-        for finger in placed:
-            geometry = finger['geometry']
-            x = finger['x']
+        for unit in placed:
+            geometry = unit['geometry']
+            x, centre = unit['x'], unit['y']
             draw.lines.append('getcell %s child 0 0 parent %s %s' % (geometry['name'], um(x), um(centre)))
-            for side, offset in (('left', geometry['drain_x']), ('right', geometry['source_x'])):
-                net = finger[side]
+            for offset, net in zip(geometry['columns'], unit['columns']):
                 stub_x = x + offset
                 draw.paint('metal2', stub_x - STUB // 2, sd_y[net] - VIA // 2 - 10,
                            stub_x + STUB // 2, centre + geometry['stripe_bottom'] + 10)
                 draw.paint('via2', stub_x - VIA // 2, sd_y[net] - VIA // 2, stub_x + VIA // 2, sd_y[net] + VIA // 2)
                 straps.append((net, sd_y[net], stub_x))
-            gate_x, gate_pad = x + geometry['gate'][0], centre + geometry['gate'][1]
-            net = finger['gate']
-            draw.paint('metal2', gate_x - STUB // 2, gate_pad, gate_x + STUB // 2, gate_y[net] + VIA // 2 + 10)
-            draw.paint('via2', gate_x - VIA // 2, gate_y[net] - VIA // 2, gate_x + VIA // 2, gate_y[net] + VIA // 2)
-            straps.append((net, gate_y[net], gate_x))
+            net = unit['gate']
+            if unit['diode']:
+                # A diode joins its gate pads to its own drain columns above the device, so its
+                # gate needs no strap of its own.
+                drains = [x + offset for offset, column in zip(geometry['columns'], unit['columns']) if column == net]
+                draw.paint('metal2', min(min(drains) - STUB // 2, x + geometry['pad_left']), centre + geometry['pad_bottom'],
+                           max(max(drains) + STUB // 2, x + geometry['pad_right']), centre + geometry['pad_top'])
+                for drain_x in drains:
+                    draw.paint('metal2', drain_x - STUB // 2, centre + geometry['stripe_top'] - 10,
+                               drain_x + STUB // 2, centre + geometry['pad_bottom'] + 10)
+                continue
+            for gate_x, gate_pad in geometry['gates']:
+                gate_x, gate_pad = x + gate_x, centre + gate_pad
+                draw.paint('metal2', gate_x - STUB // 2, gate_pad, gate_x + STUB // 2, gate_y[net] + VIA // 2 + 10)
+                draw.paint('via2', gate_x - VIA // 2, gate_y[net] - VIA // 2, gate_x + VIA // 2, gate_y[net] + VIA // 2)
+                straps.append((net, gate_y[net], gate_x))
 
         # WELL AND TIES
-        left_edge = min(finger['x'] + finger['geometry']['left'] for finger in placed)
-        right_edge = max(finger['x'] + finger['geometry']['right'] for finger in placed)
+        left_edge = min(unit['x'] + unit['geometry']['left'] for unit in placed)
+        right_edge = max(unit['x'] + unit['geometry']['right'] for unit in placed)
         if row.kind == 'pmos':
-            bottom = centre + min(finger['geometry']['bottom'] for finger in placed)
-            draw.paint('nwell', left_edge - 200, bottom - 200, right_edge + 200, tap_y + TAP_HEIGHT + 200)
+            bottom = base
+            draw.paint('nwell', left_edge - WELL_MARGIN, bottom - WELL_MARGIN, right_edge + WELL_MARGIN, tap_y + TAP_HEIGHT + WELL_MARGIN)
             diffusion, contact = 'hvnsd', 'hvnsc'
         else:
             diffusion, contact = 'hvpsd', 'hvpsc'
@@ -285,21 +365,29 @@ def draw_cell(cell, library):
         ys = [strap_y for strap_net, strap_y, _ in straps if strap_net == net]
         return ys + [tap_y for tap_net, tap_y, _, _ in taps if tap_net == net]
 
-    spine_x = {}
+    # An inner net on one strap needs no spine.
+    local = {net for net, _, _ in straps if net not in ports and len(set(net_ys(net))) == 1
+             and not any(tap_net == net for tap_net, _, _, _ in taps)}
+    spine_x = {net: [] for net in local}
     for side, nets, sign in (('left', plan['left'], -1), ('right', plan['right'], 1)):
         taken = []
         for net in nets:
             ys = net_ys(net)
             if not ys:
                 sys.exit('%s: net %s has a spine but nothing on it' % (cell, net))
-            low, high = min(ys) - STRAP, max(ys) + STRAP
+            if net in local:
+                continue
+            low, high = min(ys) - END, max(ys) + END
+            if high - low < SPINE_MIN:
+                low, high = (low + high - SPINE_MIN) // 2, (low + high + SPINE_MIN) // 2
             reach = max(-left if sign < 0 else right for bottom, top, left, right in bands
                         if bottom <= high and low <= top)
             x = reach + CHANNEL_GAP
-            while any(abs(x - other) < PITCH and low <= other_high + PITCH and other_low <= high + PITCH
-                      for other, other_low, other_high in taken):
-                x += PITCH
-            taken.append((x, low, high))
+            while any(abs(x - other) < PITCH + (SIGNAL_SPACE if net in SIGNALS or other_net in SIGNALS else 0)
+                      and low <= other_high + PITCH and other_low <= high + PITCH
+                      for other, other_low, other_high, other_net in taken):
+                x += PITCH // 2
+            taken.append((x, low, high, net))
             spine_x.setdefault(net, []).append(sign * x)
             draw.paint('metal2', sign * x - STRAP // 2, low, sign * x + STRAP // 2, high)
     unplaced = {net for net, _, _ in straps} - set(spine_x)
@@ -309,17 +397,19 @@ def draw_cell(cell, library):
     # STRAPS
     for net, strap_y in sorted({(net, strap_y) for net, strap_y, _ in straps}):
         xs = [x for strap_net, other_y, x in straps if strap_net == net and other_y == strap_y] + spine_x[net]
-        draw.paint('metal3', min(xs) - STRAP // 2, strap_y - STRAP // 2, max(xs) + STRAP // 2, strap_y + STRAP // 2)
+        draw.paint('metal3', min(xs) - END, strap_y - STRAP // 2, max(xs) + END, strap_y + STRAP // 2)
         for x in spine_x[net]:
             draw.paint('via2', x - VIA // 2, strap_y - VIA // 2, x + VIA // 2, strap_y + VIA // 2)
     for net, tap_y, left_edge, right_edge in taps:
         xs = spine_x[net] + [left_edge, right_edge]
-        draw.paint('metal1', min(xs) - STRAP // 2, tap_y - 36, max(xs) + STRAP // 2, tap_y + 36)
+        draw.paint('metal1', min(xs) - END, tap_y - 36, max(xs) + END, tap_y + 36)
         for x in spine_x[net]:
             draw.paint('via1', x - VIA // 2, tap_y - VIA // 2, x + VIA // 2, tap_y + VIA // 2)
 
     # LABELS
     for net, xs in spine_x.items():
+        if not xs:
+            continue
         ys = net_ys(net)
         port = ports.index(net) + 1 if net in ports else None
         draw.label(net, 'metal2', xs[0] - STRAP // 2, min(ys) - STRAP // 2, xs[0] + STRAP // 2, min(ys) + STRAP // 2, port)
@@ -343,13 +433,17 @@ def main(cells):
     keys = set()
     for cell in cells:
         _, devices = read_netlist(cell)
-        keys |= {(device.kind, device.finger_w, device.l) for device in devices.values()}
+        for row in PLANS[cell]['rows']:
+            units = expand(row.sequence, devices)
+            for name, count in units + [(units[0][0], 1), (units[-1][0], 1)]:
+                device = devices[name]
+                keys.add((device.kind, device.finger_w, device.l, count))
     library = generate(sorted(keys))
     script = ['drc off']
     for cell in cells:
         script += ['cellname create %s' % cell, 'load %s' % cell, 'units microns']
         script += draw_cell(cell, library)
-        script += ['save %s' % cell]
+        script += ['save %s' % cell, 'gds write %s.gds' % cell]
     script += ['quit -noprompt']
     run_magic(script, 'cells.tcl')
 
