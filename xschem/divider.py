@@ -16,7 +16,7 @@ CT_CELLS = 4
 CH_CELLS = 10
 CB_SIDE = 14.74  # 0.328 pF
 H_KICK_SIDE = 7.20  # 79 fF from hystb into h
-TAP_KICK_SIDE = 2.00  # 6.3 fF from hystb into the tap, the smallest plate
+TAP_KICK_SIDE = 2.10  # 6.9 fF from hystb into the tap
 
 # REFERENCE FILTER (same source impedance as the tap)
 REF_UNITS = 16
@@ -27,6 +27,10 @@ REF_CELL_SIDE = 18.70
 SWITCH_W = "4u"
 SWITCH_L = "0.6u"
 SWITCH_FINGERS = 2
+
+# RAMP LOAD (grounded while reset is high)
+LOAD_SIDE = 8.89  # 120 fF
+LOAD_SWITCH_W = "0.5u"
 
 PITCH = 80
 
@@ -122,6 +126,18 @@ def schematic():
                            f"name=M1 l={SWITCH_L} w={SWITCH_W} ng={SWITCH_FINGERS} m=1 "
                            "model=sg13_hv_nmos spiceprefix=X"))
     for dx, dy, net in ((20, -30, "h"), (-20, 0, "hyst"), (20, 30, "vss"), (20, 0, "vss")):
+        lines.append(label(x + dx, 200 + dy, net))
+
+    # RAMP LOAD
+    x += 2 * PITCH
+    note(lines, x, 260, "CL1 loads the tap only while reset is high, in place of the ramp current that")
+    note(lines, x, 280, "the bootstrapped stage 1 gate stops drawing while the tap rises towards ref")
+    capacitor(lines, "CL1", x, 200, "tap", "load", LOAD_SIDE)
+    x += PITCH
+    lines.append(component("sg13g2_pr/sg13_hv_nmos.sym", x, 200,
+                           f"name=M2 l={SWITCH_L} w={LOAD_SWITCH_W} ng=1 m=1 "
+                           "model=sg13_hv_nmos spiceprefix=X"))
+    for dx, dy, net in ((20, -30, "load"), (-20, 0, "hyst"), (20, 30, "vss"), (20, 0, "vss")):
         lines.append(label(x + dx, 200 + dy, net))
     return "\n".join(lines) + "\n"
 
