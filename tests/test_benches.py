@@ -116,6 +116,30 @@ def test_largest_gate_voltage_beyond_either_rail(planted):
     assert figures["vgs_max_v"] == pytest.approx(3.6, abs=0.01)
 
 
+# RISING RELEASE
+# 20 mV of hysteresis, plus 5.2 ns of delay and the 5 fF tap wire on the 66 mV/us ramp
+def test_release_on_a_rising_rail():
+    code, figures = simulate("rising_release")
+    assert code == 0
+    assert figures["falling_v"] == pytest.approx(0.80 * 81 / 60, abs=0.3e-3)
+    assert figures["release_v"] == pytest.approx(0.80 * 77 / 56 + 0.85e-3, abs=0.3e-3)
+    assert figures["release_margin_mv"] == pytest.approx(20.75, abs=0.5)
+
+
+# Ct 0.4 pF too large puts the tap 10.6 mV above the string's ratio on the ramp, 14.6 mV at the rail.
+def test_release_of_a_tap_that_runs_ahead():
+    code, figures = simulate("rising_release", "divider_top_heavy", [("divider", "divider_top_heavy")])
+    assert code == 0
+    assert figures["release_margin_mv"] == pytest.approx(6.2, abs=0.7)
+
+
+@pytest.mark.parametrize("planted", ["comparator_dead", "comparator_stuck_high"])
+def test_release_of_a_detector_that_never_trips_is_not_printed(planted):
+    code, figures = simulate("rising_release", planted, [("comparator", planted)])
+    assert code != 0
+    assert "release_margin_mv" not in figures and "release_v" not in figures
+
+
 # BROKEN INPUT
 def test_garbled_cell_fails():
     code, figures = simulate("threshold_fast", "comparator_garbled", [("comparator", "comparator_garbled")])

@@ -36,3 +36,7 @@ as_printed = ["threshold_shift_mv", "reset_peak_v"]
 [[bench]]
 name = "function"
 deck = "benches/function.sp"
+
+[[bench]]
+name = "rising_release"
+deck = "benches/rising_release.sp"
