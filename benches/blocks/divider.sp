@@ -75,8 +75,18 @@ xlmatch_ref ref_match 0 cparasitic C={270f/cap_cpara}
 ckick_tap kick tap_match 10f
 ckick_ref kick ref_match 10f
 
+* RAMP (0 V to 1.32 V in 20 us, switch closed and open)
+vramp ramp 0 pwl(0 0 2u 0 22u 1.32)
+rramp ramp rail_ramp 5
+xramp rail_ramp tap_ramp vdd 0 vref ref_ramp 0 divider
+xlramp tap_ramp 0 cparasitic C={270f/cap_cpara}
+rramp_open ramp rail_ramp_open 5
+xramp_open rail_ramp_open tap_ramp_open 0 vdd vref ref_ramp_open 0 divider
+xlramp_open tap_ramp_open 0 cparasitic C={270f/cap_cpara}
+
 .control
 save v(vdd) v(hyst) v(tap_match) v(ref_match) v(close) v(tap_idle) v(tap_step) v(tap_coupled) v(tap_plain) v(tap_final) v(tap_shut) v(tap_shut_plain) v(tap_shut_final) v(xcoupled.h) i(vidle) i(vcoupled)
++ v(rail_ramp) v(tap_ramp) v(rail_ramp_open) v(tap_ramp_open)
 tran 0.1n 1.1u
 
 * CURRENT
@@ -146,5 +156,16 @@ let match_1us_mv = match_1us_mv*1000
 
 print tap_kick_mv match_102ns_mv match_1us_mv
 print divider_ua divider_falling_v divider_rising_v switch_ron_ohm switch_leak_na tap_step_error_5ns_mv tap_step_error_100ns_mv
+
+* RAMP OFFSET
+* The ramp has a run of its own, so its 20 us stay off the 0.1 ns time step of the cases above.
+tran 5n 20u
+meas tran ramp_rail find v(rail_ramp) at=18.667u
+meas tran ramp_tap find v(tap_ramp) at=18.667u
+meas tran ramp_rail_open find v(rail_ramp_open) at=18.667u
+meas tran ramp_tap_open find v(tap_ramp_open) at=18.667u
+let ramp_offset_closed_mv = (ramp_tap - ramp_rail * 56 / 77) * 1000
+let ramp_offset_open_mv = (ramp_tap_open - ramp_rail_open * 60 / 81) * 1000
+print ramp_offset_closed_mv ramp_offset_open_mv
 .endc
 .end
