@@ -22,8 +22,7 @@ save v(rail) v(reset) v(vdd)
 dc vrail 1.13 1.05 -0.2m
 let half = v(vdd)[0] / 2
 set half = $&half
-let falling_time = -1
-meas dc falling_time when v(reset)=$half rise=1
+let falling_level = -1
 meas dc falling_level find v(rail) when v(reset)=$half rise=1
 
 * RAMP
@@ -33,7 +32,7 @@ meas tran release_time when v(reset)=$half fall=1
 meas tran release_level find v(rail) when v(reset)=$half fall=1
 
 * A failed measure keeps the value it had, so the markers set above tell a miss from a crossing.
-if dc1.falling_time gt 0 and release_time gt 2u
+if dc1.falling_level gt 0 and release_time gt 2u
   let falling_v = dc1.falling_level
   let release_v = release_level
   let release_margin_mv = (release_v - falling_v) * 1000
