@@ -47,38 +47,6 @@ The rising_release testbench runs the whole detector in fast mode and prints the
 
 The last row is the same testbench on the divider as it was before CL1 was added.
 
-## Ports
-
-| Port | Direction | Function |
-|---|---|---|
-| rail | input | watched rail, top of the string |
-| tap | output | scaled rail to stage 1 (inn) |
-| hyst | input | switch gate, high while reset is high |
-| hystb | input | inverse of hyst, drives the release kick |
-| vref | input | bench reference, 0.80 V through 1 kOhm |
-| ref | output | filtered reference to stage 1 (inp) |
-| vss | ground | string bottom, capacitor bottom plates, switch source |
-
-## Circuit
-
-- Each segment has a cap_cmim across it with the same RC product, so the capacitive ratio follows the resistive one and the tap follows a 1 ns rail edge. Ct is four 0.45 pF plates (17.27 um square) and Cb one 0.33 pF plate. Ch is ten 0.45 pF plates. The stage 1 gates (about 270 fF), the wire and the string's own capacitance count on the tap side, which is why Cb is smaller than 21/56 of Ct.
-- Top plates face the tap and h, so the bottom-plate parasitics hang on the rail and vss.
-- The switch is an hv NMOS, w = 4 um in two fingers at the rated 0.6 um length. It measures 410 to 730 ohm against Rh's 400 kOhm.
-- When reset releases, hyst falls and the switch opens. hystb rises just after it and kicks h through 79 fF (CK1) and the tap through 6.9 fF (CK2), so both step to their open levels instead of recovering with the string's 3.8 us time constant. When reset asserts, the same capacitors pull the other way and the switch discharges Ch.
-- While reset is high, a second hv NMOS (M2, w = 0.5 um, l = 0.6 um) grounds the bottom plate of CL1, a 120 fF cap_cmim (8.89 um square) whose top plate is on the tap. With reset low the plate floats, so the tap's capacitance is the same as without it.
-- The reference filter is 16 rhigh units in series and four cap_cmim plates of 18.7 um square to vss. Its 1.6 MOhm and 2.1 pF, with the stage 1 gate on ref, match the tap's 1.56 MOhm and about 2.4 pF. The plates were sized in the testbench until equal charge gave equal kicks. When the tails change on a mode switch or at power-up, stage 1 kicks both inputs through its gate capacitance and the kick is common mode.
-- Dummy units sit at both ends of each resistor row.
-
-## Rising rail
-
-While the tap is well below ref, the tap-side input of stage 1 carries the whole tail and its source follows its gate. That gate then draws little of the ramp current that Ct supplies for it, so on a rising rail the tap runs above the string's ratio. The moving common source also lifts ref through the reference filter, which works the other way but by less. On a rail ramp from 0 V to 1.32 V in 20 us without CL1, the tap sat 14 mV (typical) to 24 mV (slow_cold) above its ratio at release, ref 7 to 9 mV above 0.80 V, and reset released at 1.081 V at slow_cold against the 1.100 V rising threshold.
-
-CL1 stands in for the missing gate load. It is switched in only while reset is high, because that is the one state in which the tap approaches ref from below, so steps, falling ramps and the falling threshold see the divider as before. The ramp error is the missing current times the string's resistance and does not shrink with the capacitive ratio, so larger Ct, Cb and Ch would only help once the string time constant exceeds the ramp.
-
-- CL1 is sized so that at slow_cold, the worst corner, the release on the ramp lands on the static rising threshold. The other corners then release a few millivolts late on that ramp, which is the safe side.
-- M2 is narrow because its channel charge pulls the tap down when it opens at release. CK2 grew from 6.3 fF to 6.9 fF to cancel that charge, which restored the release errors of the testbench to within 0.1 mV of their earlier values.
-- CL1's bottom plate faces the switch, so its parasitic hangs on that node and not on the tap.
-
 ## Testbench
 
 benches/blocks/divider.sp runs several copies of the cell at once, each with 270 fF on the tap for the stage 1 gates and the rail fed through 5 ohm.
@@ -88,7 +56,7 @@ benches/blocks/divider.sp runs several copies of the cell at once, each with 270
 - Release at 1.100 V: hyst falls at 20 ns and hystb rises 1 ns later, each through 300 ohm. The tap is compared with a copy whose switch was always open, with and without the kick capacitors connected.
 - Assertion at 1.090 V, the reverse sequence.
 - Kick match: a vdd step through 10 fF into both the tap and ref of one copy, printing the tap's kick and the difference of the two kicks.
-- Ramp offset: the rail ramp of the rising_release testbench, with the switch closed and open, printing the tap's offset from the string's ratio as the rail passes 1.100 V. The stand-in's capacitance does not change with the tap, so the closed figure shows the current that CL1 draws, and the open figure is the same as without CL1.
+- Ramp offset: the rail ramp of the rising_release testbench, with the switch closed and open, printing the tap's offset from the string's ratio as the rail passes 1.100 V. The stand-in's capacitance does not change with the tap, so the closed figure shows the current that CL1 draws. In the open copy CL1 floats.
 
 ## Results
 
