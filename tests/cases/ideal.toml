@@ -45,3 +45,7 @@ as_printed = ["reset_peak_v"]
 [[bench]]
 name = "power_up"
 deck = "benches/power_up.sp"
+
+[[bench]]
+name = "rising_release"
+deck = "benches/rising_release.sp"
