@@ -141,11 +141,13 @@ COMPARATOR = dict(
         Row('nmos', 'vss', fingers('M5', 2), fingers('M3', 2), fingers('M4', 1), every('Mclamp'),
             fingers('M3', 1), fingers('M4', 2), fingers('M6', 2)),
         Row('nmos', 'vss', every('M8'), every('Mcascode'), every('Mhold'), right=True),
-        Row('pmos', 'vdd', every('Mrep'), every('Mready_load'), every('Mpull'), every('M11'), right=True),
+        Row('pmos', 'vdd', every('Mready_feed'), every('Mready_pair'), every('Mrep'), every('Mready_load'),
+            every('Mpull'), every('M11'), right=True),
         Row('nmos', 'vss', every('Mstarve'), every('M12'), right=True),
-        Row('nmos', 'vss', every('Mshift'), every('Mreplica'), every('Mready')),
+        Row('nmos', 'vss', every('Mshift'), every('Mreplica'), every('Mready_diode'), every('Mready')),
     ],
-    left=['load_inp', 'sink', 'starve', 'inp', 'common', 'clamp_gate', 'replica', 'ready_b', 'vss', 'vdd', 'vbn'],
+    left=['load_inp', 'sink', 'starve', 'inp', 'common', 'clamp_gate', 'replica', 'ready_b', 'ready', 'ready_top',
+          'vss', 'vdd', 'vbn'],
     right=['decision', 'load_inn', 'out', 'inn', 'common', 'vss', 'vdd', 'vbp'],
 )
 

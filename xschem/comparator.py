@@ -15,7 +15,7 @@ DEVICES = [
     ('Mshift', 'nmos', 'clamp_gate', 'clamp_gate', 'replica', 'vss', '10u', '0.6u', 1, 'level shift, low density so the clamp sits near V_T', 900, -150),
     ('Mreplica', 'nmos', 'replica', 'replica', 'vss', 'vss', '1u', '0.6u', 1, 'replica load node, 2 uA per um as at balance', 900, 150),
     ('Mready_feed', 'pmos', 'ready_top', 'vbp', 'vdd', 'vdd', '2u', '2u', 1, 'ready branch, 1 unit', 1300, -650),
-    ('Mready_pair', 'pmos', 'ready', 'ready', 'ready_top', 'ready_top', '2u', '2u', 1, 'long PMOS diode, so the branch needs more headroom than stage 1', 1300, -400),
+    ('Mready_pair', 'pmos', 'ready', 'ready', 'ready_top', 'vdd', '2u', '2u', 1, 'long PMOS diode in the vdd well, so the branch needs more headroom than stage 1', 1300, -400),
     ('Mready_diode', 'nmos', 'ready', 'ready', 'vss', 'vss', '2u', '2u', 1, 'NMOS diode, a bias unit for matching', 1300, -150),
     ('Mready', 'nmos', 'ready_b', 'ready', 'vss', 'vss', '6u', '2u', 3, 'ready sense, 3 units: margin over weak-inversion mismatch', 1300, 150),
     ('Mready_load', 'pmos', 'ready_b', 'vbp', 'vdd', 'vdd', '2u', '2u', 1, '1 unit against Mready', 1300, 400),
