@@ -11,7 +11,7 @@ C {opin.sym} -200 -240 0 0 {name=p4 lab=reset}
 C {opin.sym} -200 -220 0 0 {name=p5 lab=hyst}
 C {opin.sym} -200 -200 0 0 {name=p6 lab=hystb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=M1 l=0.5u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=M2 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=M2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -100 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 20 -130 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 -100 0 1 {name=l3 lab=vdd}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 100 330 0 0 {name=l34 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 500 300 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 500 270 0 0 {name=l35 lab=hyst}
 C {lab_pin.sym} 500 330 0 0 {name=l36 lab=vss}
-T {first inverter, minimum NMOS: a light load on the comparator} -60 -180 0 0 0.2 0.2 {}
+T {first inverter, 1u NMOS for the rising reset edge, light on the comparator} -60 -180 0 0 0.2 0.2 {}
 T {reset inverter, 4u PMOS and 2u NMOS: 50 fF and the pin wire} 140 -180 0 0 0.2 0.2 {}
 T {hyst inverter: the switch gate and the hystb inverter} 340 -180 0 0 0.2 0.2 {}
 T {hystb inverter, 2u PMOS and 1u NMOS: 85 fF of kick capacitors} 540 -180 0 0 0.2 0.2 {}

@@ -17,7 +17,7 @@ The output driver turns the comparator decision into reset and into the two driv
 
 | Device | Size | Role |
 |---|---|---|
-| M1, M2 | pmos 1.2u/0.5u, nmos 0.5u/0.6u | first inverter, a few fF on the comparator |
+| M1, M2 | pmos 1.2u/0.5u, nmos 1u/0.6u | first inverter, a few fF on the comparator, NMOS wide for the timed edge |
 | M3, M4 | pmos 4u/0.5u ng=2, nmos 2u/0.6u ng=2 | reset inverter, 50 fF and the pin wire |
 | M5, M6 | pmos 1.2u/0.5u, nmos 0.6u/0.6u | hyst inverter, the switch gate and the hystb inverter |
 | M7, M8 | pmos 2u/0.5u, nmos 1u/0.6u | hystb inverter, 85 fF of kick capacitors |
@@ -34,12 +34,12 @@ Schematic simulation, `scripts/blockbench.sh benches/blocks/output_driver.sp COR
 
 | Figure | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| input to reset, rising (ns) | 0.62 | 0.62 | 0.84 | 0.64 |
-| input to reset, falling (ns) | 0.62 | 0.66 | 0.82 | 0.61 |
-| hystb after hyst, hyst falling (ns) | 0.50 | 0.60 | 0.80 | 0.44 |
-| hystb after hyst, hyst rising (ns) | 0.46 | 0.50 | 0.74 | 0.43 |
-| input capacitance (fF) | 3.8 | 3.7 | 3.7 | 3.9 |
-| reset edge, micropower stand-in (ns) | 4.6 | 3.2 | 4.5 | 6.6 |
-| idle current, input high (nA) | 0.11 | 0.00 | 1.2 | 14.6 |
+| input to reset, rising (ns) | 0.43 | 0.43 | 0.62 | 0.44 |
+| input to reset, falling (ns) | 0.72 | 0.74 | 0.91 | 0.72 |
+| hystb after hyst, hyst falling (ns) | 0.51 | 0.61 | 0.81 | 0.45 |
+| hystb after hyst, hyst rising (ns) | 0.46 | 0.51 | 0.75 | 0.44 |
+| input capacitance (fF) | 6.1 | 5.7 | 5.8 | 6.4 |
+| reset edge, micropower stand-in (ns) | 5.3 | 3.7 | 5.3 | 7.7 |
+| idle current, input high (nA) | 0.1 | 0.0 | 1.2 | 14.6 |
 
-The input-to-reset delay is timed from the input edge at vdd/2 to reset at vdd/2. The micropower edge is the 10 to 90% rise of reset.
+The first inverter's NMOS was widened from 0.5 um to 1 um, which took about 0.2 ns off the rising reset edge of the whole detector at slow_hot for 2 fF more on the comparator. The input-to-reset delay is timed from the input edge at vdd/2 to reset at vdd/2. The micropower edge is the 10 to 90% rise of reset.
