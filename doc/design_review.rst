@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was read by reviewers who had only the specification and the plan, and who worked concrete
-cases through it by hand. A second reading of the plan added R11 to R13. R14 and R15 came from runs
-outside the project's testbenches. Two fresh readings of the changed comparator and bias cell, each
+cases through it by hand. A second reading of the plan added R11 to R13. R14, R15 and R24 came from a review of
+the first cut and from runs outside the project's testbenches. Two fresh readings of the changed comparator and bias cell, each
 given only the specification and the changed plan, added R16 to R20 and R21 to R23. Each case below was fixed in
 the circuit or the benches, or is carried as an open item. The last column names the run that shows the
 case, and says where that run has not been made yet.
@@ -117,6 +117,18 @@ case, and says where that run has not been made yet.
        raised 2 us before a burst, for the bias to settle.
      - function: a dip to 1.063 V 2 us after fast rises must assert reset; divider testbench, equal
        charge into tap and ref
+   * - R14
+     - On a rail ramp from 0 V to 1.32 V in 20 us in fast mode, the tap-side gate of stage 1 is
+       bootstrapped while the tap is below ref, so it draws less ramp current than the compensation
+       capacitors supply for it and the tap runs up to 24 mV above the string's ratio. Reset released
+       at 1.081 V at slow_cold, 1.3 mV above the falling threshold. Scaling every capacitor helped
+       only slowly (12.8 mV of margin at 8 times, about 150 pF of MIM).
+     - medium
+     - A 120 fF cap_cmim from the tap is grounded by a small hv NMOS while reset is high, so it
+       supplies the missing load only in the state where the tap rises towards ref. The release kick
+       capacitor into the tap grew from 6.3 fF to 6.9 fF to cancel that switch's charge at release.
+     - rising_release testbench and its row (release at least 12 mV above the falling threshold),
+       every corner; divider testbench, ramp offset with the switch closed and open
    * - R15
      - With the rail at 1.12 V and the fast pin toggled at 5 MHz (1 ns edges through 100 ohm), ngspice
        stopped with "timestep too small" at the bias cell's fast leg node at slow_hot, fast_hot and ff
@@ -188,3 +200,12 @@ case, and says where that run has not been made yet.
        corner, and the testbench prints the highest vdd at which reset was low (0.6 to 1.7 V on the
        schematic, worst at slow_cold), which the datasheet must state.
      - power_up, valid_from_fast_v and valid_from_micro_v
+   * - R24
+     - The first cut left no margin for extraction: response_fast 9.71 ns at slow_hot against 10,
+       current_fast 198.6 uA against 200, and the micropower mismatch bound 1.0659 V against 1.065.
+     - high
+     - Delay, current and offset measured block by block, then the comparator changed (R16 to R22),
+       the first driver inverter widened, and the core drawn twice (the layout notes). The margin notes
+       give the figures before and after.
+     - response_split and current_split testbenches; response_fast and the mismatch rows on the
+       extracted core
