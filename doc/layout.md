@@ -32,9 +32,9 @@ Rows are listed from top to bottom. A, B are the two sides of a pair.
 | 2, n-well on common | input pair M2, M3 | input pair M1, M2 |
 | 3, substrate | bleed M6, diodes M4, M5 with the clamp M8 at the centre, bleed M7 | M5, M3, M4, Mclamp, M3, M4, M6 |
 | 4, substrate | level shift M10 in two halves around M11, M12 | sink M8, Mcascode, Mhold |
-| 5, n-well on vdd | | Mrep, Mready_load, pull-up Mpull, M11 |
+| 5, n-well on vdd | | Mready_feed, Mready_pair, Mrep, Mready_load, pull-up Mpull, M11 |
 | 6, substrate | | Mstarve, M12 |
-| 7, substrate | | Mshift, Mreplica, Mready |
+| 7, substrate | | Mshift, Mreplica, Mready_diode, Mready |
 
 - The input pairs are built from two-finger units with the common source outside and the drain in the middle. A pair follows an ABBA pattern in the first half of the row and its mirror with the sides exchanged in the second: ABBAAB in stage 1 (three units a side), ABAB in stage 2 and in the comparator, AB in stages 3 and 4 (one unit a side).
 - Every pattern reads the same mirrored with its sides exchanged, so the two outputs of a stage, and load_inp and load_inn, see mirror-image stubs, equal strap lengths and spines at mirror positions.
@@ -54,7 +54,7 @@ Each area is the bounding box reported by the lvs check as CELL.area_um2.
 | preamp_stage2 | 5024 |
 | preamp_stage3 | 3989 |
 | preamp_stage4 | 3295 |
-| comparator | 4365 |
+| comparator | 5035 |
 
 The widest row (the tail) sets the width of each stage. The comparator is taller than before because it has seven rows.
 
@@ -66,20 +66,21 @@ The layout fault tests/faults/pair_well_on_vdd.patch gives the pair row of every
 
 ## Results
 
-All figures in this section come from the extracted layout, from `signoff run signoff/core.toml -j 3` at commit b204407, except the schematic row.
+All figures in this section come from the extracted layout, from `signoff run signoff/core.toml -j 3` on the final design of this round, except the schematic row. That run ended with SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
 | DRC, every cell | 0 errors |
 | LVS, every cell | match |
+| own rule counts, every cell | 0 |
 | layout fault pair_well_on_vdd | caught by lvs |
 
 | core_delay (ns), limit 8.5 | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| extracted layout | 7.28 | 6.62 | 8.43 | 8.23 |
-| schematic | 7.09 | 6.38 | 8.20 | 8.11 |
+| extracted layout | 7.32 | 6.67 | 8.48 | 8.27 |
+| schematic, attempt 2 | 7.09 | 6.38 | 8.20 | 8.11 |
 
-The row is met at every corner, with 0.07 ns to spare at slow_hot. The schematic row is `signoff sim` of the same bench on the schematics of the five cells, with the configuration's layout key emptied. Wiring capacitance in the extracted netlists (CELL.wiring_fF of the pex check) is 149, 118, 102 and 85 fF for stages 1 to 4 and 135 fF for the comparator. Each stage 1 output carries 17 to 18 fF of wiring and coupling, the comparator's load_inp and load_inn 11 and 15 fF, and its decision node 8 fF.
+The row is met at every corner, with 0.02 ns to spare at slow_hot. The ready branch of the comparator, added after attempt 2 (a PMOS unit, a long PMOS diode, an NMOS diode and three sense units), took 0.05 ns of the 0.07 ns that attempt 2 left. The schematic row is `signoff sim` of the same bench on the schematics of the five cells at attempt 2, with the configuration's layout key emptied. Wiring capacitance in the extracted netlists (CELL.wiring_fF of the pex check) is 149, 118, 102 and 85 fF for stages 1 to 4 and 155 fF for the comparator. Each stage 1 output carries 17 to 18 fF of wiring and coupling, the comparator's load_inp and load_inn 11 and 15 fF, and its decision node 8 fF.
 
 The decision node dominates the delay. Deleting the extracted wiring capacitors of one net at a time from the slow_hot deck moved the delay by about 0.1 ns per fF on decision, and by far less on the load nodes and on the stage outputs.
 
@@ -107,4 +108,16 @@ Attempt 2 redrew the comparator for its present schematic and changed the wiring
 
 ## Rule counts
 
-The counts of our own rule script are added with that script.
+Besides the kit's DRC deck, scripts/layout_rules.py counts two of the kit's rules on each cell's GDS from `make layout`. LU.b asks that every part of an N+ area outside NWell lie within 20 um of a p+ substrate tie outside NWell. The wide-line rule asks for 0.22 um beside a Metal1 line wider than 0.3 um and 0.24 um beside a Metal2 to Metal5 line wider than 0.39 um over a run above 1 um, 0.6 um where width and run pass 10 um, and 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um. Wide lines are found as in the kit's deck, by shrinking and regrowing the metal by half the width limit, but the spacing is measured without shielding, because the kit's form of the check misses two wide lines that face each other. Each count is the number of violating places in the flattened cell.
+
+The script runs in signoff/core.toml as one command bench a cell, with the rows lu_b_CELL (lu_b_violations) and wide_space_CELL (wide_space_violations, the sum of the seven spacing counts). It was tested on small hand-written layouts in tests/cases/layout_rules with known counts (N+ areas 15 and 30 um from a tie, gaps of half the rule and just above it, narrow lines, unequal cases in both orders), and on missing, garbled and truncated files, which it refuses.
+
+| Cell | lu_b_violations | wide_space_violations |
+|---|---|---|
+| preamp_stage1 | 0 | 0 |
+| preamp_stage2 | 0 | 0 |
+| preamp_stage3 | 0 | 0 |
+| preamp_stage4 | 0 | 0 |
+| comparator | 0 | 0 |
+
+The counts are from the same run as the results above. Every separate spacing count of the script was 0 as well.
