@@ -2,7 +2,7 @@
 
 polder-watch is a brown-out detector hard IP for IHP SG13G2. It watches the 1.2 V digital rail of a radio transceiver from the always-on 3.3 V supply and asserts reset when the rail falls through 1.08 V. It is built from sg13_hv devices only, so it keeps working while the rail collapses. The fast pin selects a 10 ns fast mode for transmit bursts or a micropower mode under 4 uA for sleep.
 
-A compensated rhigh divider scales the rail onto a tap. Four limiting preamplifier stages, each with a gain near sqrt(e), compare the tap with the 0.80 V reference, a continuous-time comparator squares the decision, and an inverter chain drives reset. Reset also shorts the bottom segment of the divider together with its capacitor, which sets 20 mV of hysteresis within nanoseconds. The reference passes through a filter with the tap's own source impedance, so that stage 1 kicks both inputs alike when the tail currents change.
+A compensated rhigh divider scales the rail onto a tap. Four limiting preamplifier stages, each with a gain near sqrt(e), compare the tap with the 0.80 V reference, a continuous-time comparator with a swing clamp and a cascoded current-source output squares the decision, and an inverter chain drives reset. The comparator holds reset asserted during power-up until its first stage has headroom. Reset also shorts the bottom segment of the divider together with its capacitor, which sets 20 mV of hysteresis within nanoseconds, and switches a small load onto the tap that stands in for stage 1's bootstrapped gate while the rail rises. The reference passes through a filter with the tap's own source impedance, so that stage 1 kicks both inputs alike when the tail currents change. The preamplifier stages and the comparator are drawn in Magic and signed off extracted.
 
 ```
  rail ──┬─[Rt 21u]──┬─[Rb 56u]──┬─[Rh 4u]──┬── vss      fast ──► bias ◄── iref (1 uA)
@@ -14,36 +14,50 @@ A compensated rhigh divider scales the rail onto a tap. Four limiting preamplifi
 
 ## Results
 
-Every figure below is from a schematic simulation with estimated wire loads, made by `signoff run signoff/polder_watch.toml` (report in build/signoff/polder_watch/report.json) at the corners typical, slow_cold, slow_hot and fast_hot. The core has not been drawn, so no figure comes from an extracted layout yet, and the model is not built.
+The figures below come from `signoff run signoff/polder_watch.toml` (report in build/signoff/polder_watch/report.json) at the corners typical, slow_cold, slow_hot and fast_hot. In that run the preamplifier stages and the comparator are their extracted layouts (Magic, capacitance only), and the divider, bias cell and output driver are schematics with estimated wire loads. The schematic column is `signoff sim` of the same benches with `--schematic`. The drawn core's own rows are in signoff/core.toml and the layout notes. The model is not built yet.
 
-| Row | Limit | Result (schematic) | Status |
-|---|---|---|---|
-| falling_fast, falling_micro | 1.065 to 1.095 V | 1.0795 to 1.0797 V fast, 1.0793 to 1.0795 V micropower | met |
-| falling_fast_mismatch, falling_micro_mismatch | mean ±3 sigma within 1.065 to 1.095 V, 30 samples | 1.0663 to 1.0923 V fast, 1.0659 to 1.0932 V micropower | met |
-| hysteresis_fast, hysteresis_micro | 12 to 28 mV | 20.0 mV | met |
-| response_fast | at most 10 ns | 7.63 to 9.71 ns, worst at slow_hot | met |
-| response_fast_stretch | at most 5 ns | 9.71 ns | stretch, missed |
-| response_micro | at most 1000 ns | 158 to 225 ns | met |
-| current_fast | at most 200 uA, typical | 198.6 uA | met |
-| current_micro | at most 4 uA, typical | 3.56 uA | met |
-| divider_current | at most 0.3 uA | 0.102 to 0.237 uA | met |
-| ripple_shift | under 10 mV | 0.05 to 0.26 mV | met |
-| ripple_hold | reset peak at most 1.65 V | 1.4 to 2.1 mV | met |
-| function_typical, function | 0 errors | 0 at every corner | met |
-| model_fast, model_micro | within 3 mV | model not built | pending |
+| Row | Limit | Extracted core | Schematic | Status |
+|---|---|---|---|---|
+| falling_fast, falling_micro | 1.065 to 1.095 V | 1.0797 to 1.0801 V | 1.0797 to 1.0801 V | met |
+| falling_fast_mismatch, falling_micro_mismatch | mean ±3 sigma within 1.065 to 1.095 V, 30 samples | 1.0711 to 1.0904 V | 1.0673 to 1.0930 V | met |
+| hysteresis_fast, hysteresis_micro | 12 to 28 mV | 19.8 to 20.0 mV | 19.8 to 20.0 mV | met |
+| response_fast | at most 10 ns | 6.81 to 8.68 ns, worst at slow_hot | 6.53 to 8.42 ns | met |
+| response_fast_stretch | at most 5 ns | 8.68 ns | 8.42 ns | stretch, missed |
+| response_micro | at most 1000 ns | 144 to 184 ns | 124 to 172 ns | met |
+| current_fast | at most 200 uA, typical | 192.8 uA | 192.8 uA | met |
+| current_micro | at most 4 uA, typical | 3.32 uA | 3.32 uA | met |
+| divider_current | at most 0.3 uA | 0.102 to 0.237 uA | 0.102 to 0.237 uA | met |
+| ripple_shift | under 10 mV | 0.007 to 0.24 mV | 0.07 to 0.18 mV | met |
+| ripple_hold | reset peak at most 1.65 V | 1.4 to 2.1 mV | 1.4 to 2.1 mV | met |
+| function_typical, function | 0 errors | 0 at every corner | 0 at every corner | met |
+| model_fast, model_micro | within 3 mV | model not built | | pending |
 
-The function bench also prints the largest gate voltage, for the record: 3.63 V at fast_hot, 0.33 V above the PDK's 3.3 V gate rating (see doc/design_review.rst, R10).
+Rows of our own, in the same runs:
 
-What is not built yet is listed in signoff/pending: the drawn and extracted core, the Python model, the planted faults, the run at the crossings of the ranges and the datasheet.
+| Row | Limit | Extracted core | Schematic | Status |
+|---|---|---|---|---|
+| mode_toggle_hold | reset at most 1.65 V while fast toggles at 5 MHz, rail at 1.12 V | under 1 uV | under 1 uV | met |
+| power_up_fast, power_up_micro | reset low for 0 ns while vdd ramps from 1.8 V with the rail at 1.075 V | 0 ns | 0 ns | met |
+| rising_release | release at least 12 mV above the falling threshold, rail from 0 to 1.32 V in 20 us | 17.8 to 25.6 mV | 20.6 to 27.1 mV | met |
+
+`signoff run signoff/core.toml` ends with SIGNOFF PASS: zero DRC errors and an LVS match on all five drawn cells, zero counts of our own LU.b and wide-line spacing script on each, the layout fault caught, and core_delay (preamplifier and comparator alone, at most 8.5 ns) at 6.67 to 8.48 ns on the extracted layout.
+
+- The function bench prints the largest gate voltage, for the record: 3.63 V at fast_hot, 0.33 V above the PDK's 3.3 V gate rating (design review R10).
+- Below the bias start-up no circuit can drive reset. The power_up bench prints the highest vdd at which reset was still low with the rail low: 1.16 to 1.44 V in fast mode and 0.52 to 1.30 V in micropower mode over the corners on the extracted core.
+- The mismatch band differs between the two runs mostly by the draw. Other seeds give a sigma of 3.7 to 4.2 mV on either netlist (the margin notes).
+
+What is not built yet is listed in signoff/pending: the Python model, the two planted circuit faults and the datasheet.
 
 ## Running
 
 ```
-make signoff    # builds the netlists, then signoff run on each configuration in signoff/
-make test       # the tests of our own bench measurements
+make signoff    # builds the netlists and the layout, then signoff run on each configuration in signoff/
+make test       # the tests of our own bench measurements and layout rule script
+make layout     # draws the core in Magic into build/layout (make layout-png renders doc/layout)
+make crossings  # every block testbench at the crossings of the ranges, into build/crossings
 ```
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem, make, python3 with pytest, and the IHP SG13G2 PDK under PDK_ROOT. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. `make blocks CORNER=slow_hot` runs the block testbenches under benches/blocks, which are not gated. `.ci/run` is the CI job.
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem, Magic, KLayout, make, python3 with pytest and the klayout module, and the IHP SG13G2 PDK under PDK_ROOT. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. `make blocks CORNER=slow_hot` runs the block testbenches under benches/blocks, which are not gated. `.ci/run` is the CI job.
 
 ## Ports
 
@@ -63,9 +77,11 @@ The fast pin must be raised at least 2 us before the first droop that fast mode 
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf cells (divider, bias, preamp_stage1 to 4, comparator, output_driver); divider.py and preamp_stages.py write their schematics |
+| xschem | leaf cells (divider, bias, preamp_stage1 to 4, comparator, output_driver); divider.py, preamp_stages.py and comparator.py write their schematics |
 | spice | preamp, core and polder_watch, hand-written |
 | benches | the sign-off benches, plain ngspice decks; benches/blocks holds the block testbenches |
-| signoff | the configuration, our copy of the locked limits, and the pending list |
-| tests | tests of the bench measurements on ideal stand-in cells, with planted cells in tests/cases |
-| doc | block notes, the design review table and notes on design failures |
+| layout | core.py draws the preamplifier stages and the comparator in Magic, png.py renders their pictures |
+| scripts | the block testbench runner, the crossings run and our own layout rule counts |
+| signoff | the configurations of the detector (polder_watch.toml) and of the drawn core (core.toml), our copies of the locked limits, and the pending list |
+| tests | tests of the bench measurements on ideal stand-in cells and of the rule script on small layouts, with their cases in tests/cases and the layout fault in tests/faults |
+| doc | block notes, layout notes with pictures, margin and crossings notes, the design review table and notes on design failures |
