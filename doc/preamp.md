@@ -27,9 +27,8 @@ The input pair and the diodes run at equal inversion coefficients, so the stage 
 | clamp (w/l) | 2.92/0.6 | 2.48/0.6 | 1.98/0.6 | 1.48/0.6 |
 | level shift (w/l, ng) | 40/0.6, 4 | 40/0.6, 4 | 40/0.6, 4 | 40/0.6, 4 |
 | replica diode, replica bleed (w/l) | 2/1.5, 0.975/2 | 0.95/1.0, 0.99/2 | 0.725/1.0, 0.988/2 | 0.617/1.0, 0.983/2 |
-| wire load on each output, common source | 5 fF, 4 fF | 4 fF, 3 fF | 3 fF, 2 fF | 3 fF, 2 fF |
 
-Widths and lengths are in um. Every device whose matching matters is a single instance with fingers, and no m= is used.
+Widths and lengths are in um. Every device whose matching matters is a single instance with fingers, and no m= is used. The cells carry no estimated wire loads of their own, because they are drawn and their extraction replaces them. The wires between stages keep 3 fF each in spice/preamp.spice.
 
 - The pair area falls by about 1.6 a stage (48, 30, 19, 12 um2).
 - Stage 1 keeps a 1.5 um diode for matching. Stages 2 to 4 use 1.0 um diodes, which lowers their output capacitance and took about 0.6 ns off the fast chain delay at slow_hot.
@@ -121,4 +120,5 @@ The chain current is the four tails (144 uA fast, 2.40 uA micropower) plus one r
 
 - The fast chain delay is 5.06 ns at slow_hot and 4.99 ns at fast_hot, above the 4.5 ns that the response budget gives the preamplifier. Stage 1 alone takes about 1.5 ns there. Shorter diodes in stage 1 would be faster but push the offset estimate past 2.7 mV.
 - The stage 4 output common mode spans 0.41 V to 0.87 V over modes and corners, and the comparator input must accept that range.
-- Not run at block level: mismatch samples, noise and the mode change transients. The whole detector's mismatch rows (30 fixed-seed samples a corner, `signoff run`) put the falling threshold's mean ±3 sigma at 1.0663 to 1.0923 V in fast mode and 1.0659 to 1.0932 V in micropower mode, schematic, worst at fast_hot.
+- Not run at block level: mismatch samples, noise and the mode change transients. The whole detector's mismatch rows (30 fixed-seed samples a corner, `signoff run`) put the falling threshold's mean ±3 sigma at 1.0711 to 1.0904 V with the stages and the comparator extracted, and at 1.0673 to 1.0930 V on the schematic, over both modes and every corner.
+- The results above are from the schematics, which took their wire loads out when the cells were drawn. The chain figures were made before that, with 3 to 5 fF inside each cell.
