@@ -4,7 +4,8 @@ Design review
 The plan was read by reviewers who had only the specification and the plan, and who worked concrete
 cases through it by hand. A second reading of the plan added R11 to R13. R14, R15 and R24 came from a review of
 the first cut and from runs outside the project's testbenches. Two fresh readings of the changed comparator and bias cell, each
-given only the specification and the changed plan, added R16 to R20 and R21 to R23. Each case below was fixed in
+given only the specification and the changed plan, added R16 to R20 and R21 to R23, and a reading of the changed divider, made after it was built,
+added R25 and R26. Each case below was fixed in
 the circuit or the benches, or is carried as an open item. The last column names the run that shows the
 case, and says where that run has not been made yet.
 
@@ -209,3 +210,22 @@ case, and says where that run has not been made yet.
        give the figures before and after.
      - response_split and current_split testbenches; response_fast and the mismatch rows on the
        extracted core
+   * - R25
+     - With reset low the ramp load's plate floats and bleeds towards vss through its switch's leakage,
+       in milliseconds at 105 C. At the next trip the switch then steps the plate back to vss and kicks
+       the tap towards ref. A reviewer's approximate deck lost the hold of the dip case (1.075 V for
+       200 ns, then 1.090 V) after the rail had sat at 1.32 V.
+     - high, as found; medium as measured
+     - None kept. On the project's divider the case holds at every corner, with the tap 4.8 to 6.8 mV
+       below ref against 7.3 mV without the plate's memory (extracted core, worst at fast_hot). Holding
+       the plate on vref while reset is low was tried and dropped, see the design failure notes.
+     - dip_hold testbench and its row (reset never low during the hold), every corner; it starts
+       from the operating point at 1.32 V, which is the bled state
+   * - R26
+     - The ramp load was sized in fast mode. In micropower mode the bootstrapped share of the stage 1
+       gate differs, so the release on a rising rail could move.
+     - low
+     - None needed. A run of the rising ramp in micropower mode from the divider work, with a scratch
+       copy of the testbench that is not kept, gave 28.5 to 41.1 mV of release margin over the
+       corners, including about 15 mV of response lag. No testbench holds the case.
+     - not covered by a kept testbench

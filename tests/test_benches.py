@@ -198,3 +198,29 @@ def test_power_up_of_a_detector_that_never_releases_is_not_printed(planted):
     code, figures = simulate("power_up", planted, [("comparator", planted)])
     assert code != 0
     assert "deasserted_fast_ns" not in figures
+
+
+# DIP HELD BY THE HYSTERESIS
+# At 1.090 V with the switch closed the tap settles at 1.090 x 56/77 = 0.79273 V, 7.27 mV below ref.
+# Right after the trip it is still 0.4 mV above that, settling with the string time constant.
+def test_dip_held_by_an_exact_divider():
+    code, figures = simulate("dip_hold")
+    assert code == 0
+    assert figures["released_ns"] == 0
+    assert 6.6 < figures["hold_margin_mv"] < 7.3
+
+
+# Without the switch the tap settles at 1.090 x 60/81 = 0.80741 V, 7.41 mV above ref, and reset is low
+# for the whole window from 2.3 us to 6 us. The tap passes a few tenths of a millivolt higher on the way.
+def test_dip_released_without_hysteresis():
+    code, figures = simulate("dip_hold", "divider_no_switch", [("divider", "divider_no_switch")])
+    assert code == 0
+    assert figures["released_ns"] == pytest.approx(3700, abs=20)
+    assert figures["hold_margin_mv"] == pytest.approx(-7.41, abs=0.5)
+
+
+@pytest.mark.parametrize("planted", ["comparator_dead", "comparator_stuck_high"])
+def test_dip_hold_of_a_detector_that_never_trips_is_not_printed(planted):
+    code, figures = simulate("dip_hold", planted, [("comparator", planted)])
+    assert code != 0
+    assert "released_ns" not in figures

@@ -49,3 +49,7 @@ deck = "benches/power_up.sp"
 [[bench]]
 name = "rising_release"
 deck = "benches/rising_release.sp"
+
+[[bench]]
+name = "dip_hold"
+deck = "benches/dip_hold.sp"
