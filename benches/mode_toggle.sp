@@ -8,7 +8,7 @@ rrail rail_source rail 2
 vvref vref_source 0 0.8
 rvref vref_source vref 1k
 iiref 0 iref 1u
-* 1 ns edges at 5 MHz from 2 us to 5 us, then fast mode for the dip
+* 1 ns edges at 5 MHz from 2 us to 5 us. The train of 15 pulses ends low, so the dip is met in micropower mode.
 vfast fast_source 0 pulse(0 {vdd} 2u 1n 1n 99n 200n 15)
 rfast fast_source fast 100
 creset reset 0 50f

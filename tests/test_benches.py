@@ -158,7 +158,7 @@ def test_mode_toggling_on_a_clean_detector():
     code, figures = simulate("mode_toggle")
     assert code == 0
     assert figures["reset_peak_v"] < 0.01
-    # 5 ns of line after the rail crosses 1.08 V, 0.5 ns into its edge
+    # 5 ns of line after the rail crosses 1.08 V, 0.5 ns into its edge, in either mode
     assert 5.0 < figures["trip_ns"] < 5.8
 
 
