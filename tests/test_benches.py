@@ -62,13 +62,6 @@ def test_currents_of_fixed_loads():
     assert figures["micro_ua"] == pytest.approx(2 + divider, rel=0.005)
 
 
-@pytest.mark.parametrize("planted", ["comparator_dead", "comparator_stuck_high"])
-def test_currents_of_a_detector_that_never_trips_are_not_printed(planted):
-    code, figures = simulate("idle_current", planted, [("comparator", planted)])
-    assert code != 0
-    assert "fast_ua" not in figures and "micro_ua" not in figures
-
-
 # RIPPLE
 def test_ripple_on_a_clean_detector():
     code, figures = simulate("ripple")
@@ -133,13 +126,6 @@ def test_release_of_a_tap_that_runs_ahead():
     assert figures["release_margin_mv"] == pytest.approx(6.2, abs=0.7)
 
 
-@pytest.mark.parametrize("planted", ["comparator_dead", "comparator_stuck_high"])
-def test_release_of_a_detector_that_never_trips_is_not_printed(planted):
-    code, figures = simulate("rising_release", planted, [("comparator", planted)])
-    assert code != 0
-    assert "release_margin_mv" not in figures and "release_v" not in figures
-
-
 # BROKEN INPUT
 def test_garbled_cell_fails():
     code, figures = simulate("threshold_fast", "comparator_garbled", [("comparator", "comparator_garbled")])
@@ -169,13 +155,6 @@ def test_mode_toggling_that_reaches_reset():
     assert figures["reset_peak_v"] == pytest.approx(3.3, abs=0.05)
 
 
-@pytest.mark.parametrize("planted", ["comparator_dead", "comparator_stuck_high"])
-def test_mode_toggling_peak_of_a_detector_that_never_trips_is_not_printed(planted):
-    code, figures = simulate("mode_toggle", planted, [("comparator", planted)])
-    assert code != 0
-    assert "reset_peak_v" not in figures
-
-
 # POWER-UP
 def test_power_up_of_a_clean_detector():
     code, figures = simulate("power_up")
@@ -191,13 +170,6 @@ def test_power_up_of_a_late_comparator():
     assert figures["deasserted_fast_ns"] == pytest.approx(1212, abs=15)
     assert figures["deasserted_micro_ns"] == pytest.approx(1212, abs=15)
     assert figures["valid_from_fast_v"] == pytest.approx(2.0, abs=0.01)
-
-
-@pytest.mark.parametrize("planted", ["comparator_dead", "comparator_stuck_high"])
-def test_power_up_of_a_detector_that_never_releases_is_not_printed(planted):
-    code, figures = simulate("power_up", planted, [("comparator", planted)])
-    assert code != 0
-    assert "deasserted_fast_ns" not in figures
 
 
 # DIP HELD BY THE HYSTERESIS
@@ -219,8 +191,17 @@ def test_dip_released_without_hysteresis():
     assert figures["hold_margin_mv"] == pytest.approx(-7.41, abs=0.5)
 
 
+# DETECTORS THAT NEVER TRIP
+# Figures that rest on a trip or a release must not be printed at all.
 @pytest.mark.parametrize("planted", ["comparator_dead", "comparator_stuck_high"])
-def test_dip_hold_of_a_detector_that_never_trips_is_not_printed(planted):
-    code, figures = simulate("dip_hold", planted, [("comparator", planted)])
+@pytest.mark.parametrize("bench, names", [
+    ("idle_current", ["fast_ua", "micro_ua"]),
+    ("rising_release", ["release_margin_mv", "release_v"]),
+    ("mode_toggle", ["reset_peak_v"]),
+    ("power_up", ["deasserted_fast_ns"]),
+    ("dip_hold", ["released_ns"]),
+])
+def test_figures_of_a_detector_that_never_trips_are_not_printed(bench, names, planted):
+    code, figures = simulate(bench, planted, [("comparator", planted)])
     assert code != 0
-    assert "released_ns" not in figures
+    assert not set(names) & set(figures)
