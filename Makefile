@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 CORNER ?= typical
 
-.PHONY: all netlists layout layout-png test signoff blocks crossings clean
+.PHONY: all netlists layout layout-png test signoff blocks crossings records records-transistor plots clean
 
 all: netlists layout
 
@@ -32,6 +32,18 @@ blocks: netlists
 
 crossings: netlists
 	scripts/crossings.sh 2
+
+# DATASHEET
+# The model records (delay against overdrive, threshold against temperature) get their recipe
+# in a rule of their own. This line only declares the target.
+records:
+
+records-transistor: layout
+	python3 scripts/transistor_records.py
+
+plots: records-transistor records
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check matplotlib
+	python3 scripts/datasheet_plots.py
 
 signoff: layout
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
