@@ -351,7 +351,7 @@ def plot_supply_current(records, output):
                       label='%s (%.1f V, %g C)' % (row['corner'], row['vdd'], row['temp_c']))
         limit = CURRENT_LIMITS[name]
         axis.axhline(limit, color='tab:red', ls='--', lw=0.8)
-        axis.text(-40, limit, ' limit %g uA at typical' % limit, va='bottom', fontsize=6,
+        axis.text(-40, limit, ' limit %g uA' % limit, va='bottom', fontsize=6,
                   color='tab:red')
         values = [row[column] for row in rows] + [limit]
         span = max(values) - min(values)
