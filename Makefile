@@ -4,6 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 CORNER ?= typical
+JOBS ?= 2
 
 .PHONY: all netlists layout layout-png test signoff blocks crossings records records-transistor plots clean
 
@@ -34,9 +35,8 @@ crossings: netlists
 	scripts/crossings.sh 2
 
 # DATASHEET
-# The model records (delay against overdrive, threshold against temperature) get their recipe
-# in a rule of their own. This line only declares the target.
-records:
+records: layout
+	python3 model/records.py -j $(JOBS)
 
 records-transistor: layout
 	python3 scripts/transistor_records.py

@@ -55,22 +55,27 @@ def simulate(run):
 # BLOCK PARAMETERS
 def mode_parameters(mode, folder, header, netlist, vdd):
     pin = MODES[mode]
-    core_log = simulate(prepare(BLOCKS / "core.sp", folder, header, netlist, {"fast_pin": pin}))
-    core = extract.figures(core_log, ["trip_v", "decision_v"])
+    simulate(prepare(BLOCKS / "core.sp", folder, header, netlist, {"fast_pin": pin}))
+    simulate(prepare(BLOCKS / "step.sp", folder, header, netlist, {"fast_pin": pin, "settle": SETTLE[mode]}))
+    simulate(prepare(BLOCKS / "divider.sp", folder, header, netlist, {"fast_pin": pin}))
+    return block_parameters(folder, vdd)
+
+
+def block_parameters(folder, vdd):
+    """Model parameters of one mode from the block runs in folder."""
+    core = extract.figures((folder / "core.log").read_text(), ["trip_v", "decision_v"])
     dc = extract.table(folder / "core_dc.txt", 6)
     gains = extract.stage_gains(extract.complex_table(folder / "core_ac.txt", 6))
     stages = [{"gain": gain, "swing": extract.swings(dc, index), "tau": tau}
               for index, (gain, tau) in enumerate(gains[:5])]
     decision_gain, decision_tau = gains[5]
 
-    step_log = simulate(prepare(BLOCKS / "step.sp", folder, header, netlist,
-                                {"fast_pin": pin, "settle": SETTLE[mode]}))
-    slew = extract.figures(step_log, ["decision_slew_v_per_ns"])["decision_slew_v_per_ns"] * 1e9
+    step = extract.figures((folder / "step.log").read_text(), ["decision_slew_v_per_ns"])
     lag = extract.output_lag(extract.table(folder / "step.txt", 2), core["decision_v"], vdd / 2)
 
-    divider_log = simulate(prepare(BLOCKS / "divider.sp", folder, header, netlist, {"fast_pin": pin}))
-    divider = extract.figures(divider_log, ["ratio_open", "ratio_closed", "ref_v"])
+    divider = extract.figures((folder / "divider.log").read_text(), ["ratio_open", "ratio_closed", "ref_v"])
     response = extract.complex_table(folder / "divider_ac.txt", 1)
+    edge_ratio = extract.edge_ratio(response, extract.edge_frequency(gains))
 
     frequency, core_noise = extract.spectrum(folder / "core_noise.txt")
     _, tap_noise = extract.spectrum(folder / "divider_noise_tap.txt", frequency)
@@ -79,9 +84,10 @@ def mode_parameters(mode, folder, header, netlist, vdd):
     # The core's sweep holds ref at exactly 0.80 V, so its offset is the trip less that.
     return {
         "divider": {"ratio": divider["ratio_open"], "ratio_closed": divider["ratio_closed"],
-                    "ratio_edge": extract.edge_ratio(response), "tau": extract.string_tau(response)},
+                    "ratio_edge": edge_ratio,
+                    "tau": extract.string_tau(response, divider["ratio_open"], edge_ratio)},
         "core": {"reference": divider["ref_v"], "offset": core["trip_v"] - 0.8, "stages": stages,
-                 "decision": {"rate": decision_gain / decision_tau, "slew": slew,
+                 "decision": {"rate": decision_gain / decision_tau, "slew": step["decision_slew_v_per_ns"] * 1e9,
                               "swing": dc[-1][6] - core["decision_v"], "lag": lag}},
         "noise": {"frequency": list(frequency), "tap": list(tap_noise), "ref": list(ref_noise),
                   "core": list(core_noise)},

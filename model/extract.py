@@ -3,8 +3,6 @@ import math
 import re
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-EDGE_FREQUENCY = 10e6  # above the string's pole, below the stage poles
-STRING_SEARCH = 1e6  # the string's pole lies below this
 
 
 # FILES
@@ -91,26 +89,26 @@ def swings(dc_rows, index):
 
 
 # DIVIDER
-def edge_ratio(ac_rows):
-    for frequency, values in ac_rows:
-        if frequency >= EDGE_FREQUENCY:
+def edge_frequency(stages):
+    """A decade below the first stage's pole, where the core's input load is still the slow one."""
+    return 1.0 / (2.0 * math.pi * stages[0][1]) / 10.0
+
+
+def edge_ratio(ac_rows, frequency):
+    for point, values in ac_rows:
+        if point >= frequency:
             return abs(values[0])
-    raise ValueError(f"ac sweep ends below {EDGE_FREQUENCY:g} Hz")
+    raise ValueError(f"ac sweep ends below {frequency:g} Hz")
 
 
-def string_tau(ac_rows):
-    """Time constant of the string, from the peak of the ratio's imaginary part."""
-    points = [(math.log(frequency), abs(values[0].imag)) for frequency, values in ac_rows if frequency < STRING_SEARCH]
-    if len(points) < 3:
-        raise ValueError("ac sweep has too few points below the string's pole")
-    peak = max(range(len(points)), key=lambda index: points[index][1])
-    if peak in (0, len(points) - 1):
-        raise ValueError("the string's pole lies outside the ac sweep")
-
-    # vertex of a parabola through the peak and its neighbours, on the sweep's even log grid
-    (x0, y0), (x1, y1), (x2, y2) = points[peak - 1:peak + 2]
-    vertex = x1 + 0.5 * (x2 - x0) / 2 * (y0 - y2) / (y0 - 2 * y1 + y2)
-    return 1.0 / (2.0 * math.pi * math.exp(vertex))
+def string_tau(ac_rows, ratio, edge):
+    """Time constant of the string: the ratio's real part lies halfway to the edge ratio at 1/(2 pi tau)."""
+    middle = 0.5 * (ratio + edge)
+    points = [(math.log(frequency), values[0].real) for frequency, values in ac_rows]
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        if (y1 - middle) * (y2 - middle) <= 0 and y1 != y2:
+            return 1.0 / (2.0 * math.pi * math.exp(x1 + (x2 - x1) * (middle - y1) / (y2 - y1)))
+    raise ValueError("the divider's ratio never passes halfway to its edge ratio")
 
 
 # STEP

@@ -243,18 +243,21 @@ def lead_lag(tau, ratio=0.7407, edge=0.79, points_per_decade=10):
 
 def test_divider_edge_ratio_and_string_pole():
     rows = lead_lag(3.7e-6)
-    assert extract.edge_ratio(rows) == pytest.approx(0.79, abs=1e-4)
-    assert extract.string_tau(rows) == pytest.approx(3.7e-6, rel=0.02)
-    assert extract.string_tau(lead_lag(7.4e-6)) == pytest.approx(7.4e-6, rel=0.02)
+    edge = extract.edge_frequency([(1.65, 1.5e-9)])
+    assert edge == pytest.approx(10.6e6, rel=0.01)
+    assert extract.edge_ratio(rows, edge) == pytest.approx(0.79, abs=1e-4)
+    assert extract.string_tau(rows, 0.7407, 0.79) == pytest.approx(3.7e-6, rel=0.01)
+    assert extract.string_tau(lead_lag(7.4e-6), 0.7407, 0.79) == pytest.approx(7.4e-6, rel=0.01)
 
 
-def test_string_pole_picks_the_larger_peak_in_either_order():
-    low, high = lead_lag(2e-4, edge=0.75), lead_lag(2e-6, edge=0.80)
-    joined = [(frequency, [a[0] + b[0]]) for (frequency, a), (_, b) in zip(low, high)]
-    assert extract.string_tau(joined) == pytest.approx(2e-6, rel=0.1)
-    low, high = lead_lag(2e-4, edge=0.80), lead_lag(2e-6, edge=0.75)
-    joined = [(frequency, [a[0] + b[0]]) for (frequency, a), (_, b) in zip(low, high)]
-    assert extract.string_tau(joined) == pytest.approx(2e-4, rel=0.1)
+def test_undercompensated_string_pole():
+    rows = lead_lag(3.7e-6, edge=0.70)
+    assert extract.string_tau(rows, 0.7407, 0.70) == pytest.approx(3.7e-6, rel=0.01)
+
+
+def test_string_pole_outside_the_sweep_fails():
+    with pytest.raises(ValueError):
+        extract.string_tau(lead_lag(3.7e-6), 0.7407, 0.85)
 
 
 def ramps(decision_at, reset_at):

@@ -1,0 +1,48 @@
+# Model
+
+The Python model (model/detector.py) gives the falling and rising thresholds, the threshold noise and the response time of the detector in each mode from a handful of block parameters. The model bench (model/bench.py, bench `model` in signoff/polder_watch.toml) simulates the blocks at each corner through the corner's models and cells, so the five drawn cells run extracted, writes the parameters to parameters.json in its run folder and evaluates the model. It then runs the whole detector's threshold testbenches itself and prints the difference as threshold_error_fast_mv and threshold_error_micro_mv, which the rows model_fast and model_micro hold to 3 mV.
+
+## Thresholds
+
+The core trips when the tap falls to the reference plus the core's input offset, so
+
+    V_fall = (V_ref + V_os) / r_open
+    V_rise = (V_ref + V_os) / r_closed
+
+- r_open and r_closed are the DC ratios of the divider with the hysteresis switch open at a 1.08 V rail and closed at 1.10 V (benches/model/divider.sp).
+- V_ref is the DC level of ref behind the reference filter in the same run.
+- V_os is the tap level, less the 0.80 V held on ref, at which reset crosses vdd/2 in a DC sweep of the core alone with the bias cell and the output driver (benches/model/core.sp). A coarse sweep finds the trip to 1 mV and a second one to 10 uV.
+
+An exact divider of 81 units with the tap 60 units up gives 0.80 x 81/60 = 1.080 V and 0.80 x 77/56 = 1.100 V after the switch shorts 4 units.
+
+## Noise
+
+The threshold noise is an estimate from .noise. The comparator is a continuous-time circuit, but ngspice's devices are silent in transient, so the noise is integrated in the frequency domain:
+
+    sigma^2 = integral of (S_tap + S_ref + S_core) x product over k of 1 / (1 + (2 pi f tau_k)^2), 10 Hz to 10 GHz
+    sigma at the rail = sigma / r_open
+
+- S_tap is the noise at the tap with the rail as input, from the divider with its compensation and the core as its load. S_ref is the noise at ref from the reference filter.
+- S_core is the core's noise referred to the tap input, from .noise at the preamplifier output.
+- The product runs over the poles of the four preamplifier stages and the comparator's first stage, which set each mode's bandwidth. Wander below 10 Hz is counted as threshold drift, not noise.
+
+## Delay
+
+The rail drives a chain of limiting single-pole stages:
+
+    tap(t) = r_edge x rail(t) + (r_open - r_edge) x slow(t),  tau_string x d slow/dt = rail - slow
+    tau_k x dy_k/dt = S_k x tanh(A_k x y_(k-1) / S_k) - y_k,   y_0 = V_ref + V_os - tap
+    dv/dt = SR x tanh(omega_d x y_5 / SR)
+
+The decision node falls from its healthy level at the rate dv/dt, and reset asserts t_out after it has fallen by its swing to the DC trip level.
+
+- r_edge is the divider's ratio a decade below the first stage's pole, which is what a nanosecond edge sees with the stage 1 gate as load, and tau_string is where the ratio's real part lies halfway between r_open and r_edge. Both come from an ac run of the divider loaded by the core.
+- A_k is each node's gain over the node before it at 1 kHz, and tau_k is 1/(2 pi f) at the frequency where its phase lag over the node before reaches 45 degrees. Both come from an ac run of the core biased exactly at its trip. The stages are k = 1 to 4 and the comparator's load nodes are k = 5.
+- S_k is the mean of the node's two saturated levels at the ends of the DC sweep, 60 mV either side of the trip.
+- omega_d is the decision node's gain over the load nodes divided by its time constant, from the same ac run. SR is the largest falling slope of the decision node and t_out the time from the decision node crossing its DC trip level to reset crossing vdd/2, both from a tap step of the specification's size on the core alone (benches/model/step.sp).
+
+The first cut took each stage's time constant from the group delay at 1 kHz. At slow_hot and fast_hot a slow pole-zero pair near 0.5 MHz gives the stages a phase lead at low frequency, and the group delay came out negative. The 45 degree point lies well above that pair.
+
+## Results
+
+TBD
