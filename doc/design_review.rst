@@ -229,3 +229,27 @@ case, and says where that run has not been made yet.
        copy of the testbench that is not kept, gave 28.5 to 41.1 mV of release margin over the
        corners, including about 15 mV of response lag. No testbench holds the case.
      - not covered by a kept testbench
+   * - R27
+     - With the rail healthy and the fast pin following vdd, reset releases once early during a vdd
+       ramp from 0 V, for 146 to 373 ns between about 1.4 and 1.8 V of vdd, then asserts again and
+       releases for good. The comparator's pull-up starts before the ready branch has raised
+       ready_b, so the hold is not yet on. Micropower mode has no such release.
+     - low
+     - None. It happens below 1.8 V, under the level from which the power_up rows hold reset, where
+       reset is low anyway below about 1 V because nothing can drive it. The datasheet states that
+       reset is valid from 1.8 V of vdd and that it is not a power-on reset of vdd.
+     - power_up_healthy testbench; its row power_up_healthy_micro holds micropower mode, fast mode is
+       printed only
+   * - R28
+     - With vref at 0 V the tap never falls below ref, so reset never asserts, in either mode and at
+       every corner. Nothing in the cell checks that the reference is present.
+     - medium, for the integrator
+     - None in the cell. The datasheet states it, and the reference must be present before reset is
+       used.
+     - vref_zero testbench, under signoff sim only
+   * - R29
+     - With iref open there is no bias current. vbn sits 27 to 96 mV above vss, the comparator's output
+       inverter cannot pull down, and reset stays asserted whatever the rail does.
+     - low (fails safe)
+     - None. The datasheet states that the chip stays in reset without iref.
+     - iref_open testbench and its rows, every corner

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import json
+import math
 import os
 import re
 import subprocess
@@ -15,6 +16,7 @@ BLOCKS = ROOT / "benches" / "model"
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 MODES = {"fast": 1, "micro": 0}
 SETTLE = {"fast": "50n", "micro": "1u"}  # before the step, a few stage time constants
+DECISION = 5  # decision node's column in the core's ac run, after the load nodes
 SPICE_MINUTES = 10
 
 
@@ -55,22 +57,21 @@ def simulate(run):
 # BLOCK PARAMETERS
 def mode_parameters(mode, folder, header, netlist, vdd):
     pin = MODES[mode]
-    simulate(prepare(BLOCKS / "core.sp", folder, header, netlist, {"fast_pin": pin}))
-    simulate(prepare(BLOCKS / "step.sp", folder, header, netlist, {"fast_pin": pin, "settle": SETTLE[mode]}))
+    simulate(prepare(BLOCKS / "core.sp", folder, header, netlist, {"fast_pin": pin, "settle": SETTLE[mode]}))
     simulate(prepare(BLOCKS / "divider.sp", folder, header, netlist, {"fast_pin": pin}))
     return block_parameters(folder, vdd)
 
 
 def block_parameters(folder, vdd):
     """Model parameters of one mode from the block runs in folder."""
-    core = extract.figures((folder / "core.log").read_text(), ["trip_v", "decision_v"])
+    core = extract.figures((folder / "core.log").read_text(), ["trip_v", "decision_v", "decision_slew_v_per_ns"])
     dc = extract.table(folder / "core_dc.txt", 6)
-    gains = extract.stage_gains(extract.complex_table(folder / "core_ac.txt", 6))
+    small_signal = extract.complex_table(folder / "core_ac.txt", 6)
+    gains = extract.stage_gains([(frequency, values[:DECISION]) for frequency, values in small_signal])
     stages = [{"gain": gain, "swing": extract.swings(dc, index), "tau": tau}
-              for index, (gain, tau) in enumerate(gains[:5])]
-    decision_gain, decision_tau = gains[5]
+              for index, (gain, tau) in enumerate(gains)]
+    rate = extract.integrator_rate(small_signal, DECISION, 1.0 / (2.0 * math.pi * gains[-1][1]))
 
-    step = extract.figures((folder / "step.log").read_text(), ["decision_slew_v_per_ns"])
     lag = extract.output_lag(extract.table(folder / "step.txt", 2), core["decision_v"], vdd / 2)
 
     divider = extract.figures((folder / "divider.log").read_text(), ["ratio_open", "ratio_closed", "ref_v"])
@@ -87,7 +88,7 @@ def block_parameters(folder, vdd):
                     "ratio_edge": edge_ratio,
                     "tau": extract.string_tau(response, divider["ratio_open"], edge_ratio)},
         "core": {"reference": divider["ref_v"], "offset": core["trip_v"] - 0.8, "stages": stages,
-                 "decision": {"rate": decision_gain / decision_tau, "slew": step["decision_slew_v_per_ns"] * 1e9,
+                 "decision": {"rate": rate, "slew": core["decision_slew_v_per_ns"] * 1e9,
                               "swing": dc[-1][6] - core["decision_v"], "lag": lag}},
         "noise": {"frequency": list(frequency), "tap": list(tap_noise), "ref": list(ref_noise),
                   "core": list(core_noise)},

@@ -83,6 +83,18 @@ def stage_gains(ac_rows):
     return result
 
 
+def integrator_rate(ac_rows, index, below):
+    """Largest 2 pi f |gain| of a node over the node before it, below a frequency (1/s).
+
+    The decision node integrates the load nodes' current above its own pole, and a slow pole-zero
+    pair of the cascode bias can bend its DC gain, so its rate is read there and not as A / tau."""
+    rates = [2.0 * math.pi * frequency * abs(values[index] / values[index - 1])
+             for frequency, values in ac_rows if frequency < below]
+    if len(rates) < 2:
+        raise ValueError(f"ac sweep has too few points below {below:g} Hz")
+    return max(rates)
+
+
 def swings(dc_rows, index):
     """Mean of the output's magnitudes at the two ends of a sweep that saturates it."""
     return 0.5 * (abs(dc_rows[0][1 + index]) + abs(dc_rows[-1][1 + index]))

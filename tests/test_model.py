@@ -228,6 +228,18 @@ def test_pole_ignores_a_slow_doublet():
     assert extract.stage_gains(rows)[0][1] == pytest.approx(1.5e-9, rel=0.02)
 
 
+def test_integrator_rate_of_a_decision_node():
+    rows = sweep((3.0, 1e-9), (500.0, 1e-7))
+    assert extract.integrator_rate(rows, 1, below=1e8) == pytest.approx(500.0 / 1e-7, rel=0.01)
+
+
+def test_integrator_rate_takes_the_largest_in_either_order():
+    rows = [(1e6, [1.0, 100.0]), (1e7, [1.0, 40.0])]
+    assert extract.integrator_rate(rows, 1, below=1e8) == pytest.approx(2 * math.pi * 4e8)
+    rows = [(1e6, [1.0, 1000.0]), (1e7, [1.0, 40.0])]
+    assert extract.integrator_rate(rows, 1, below=1e8) == pytest.approx(2 * math.pi * 1e9)
+
+
 def test_pole_outside_the_sweep_fails():
     with pytest.raises(ValueError):
         extract.stage_gains(sweep((1.0, 1e-9), stop=1e7))

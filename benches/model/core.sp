@@ -1,9 +1,11 @@
-* model core: trip point, stage swings, small-signal chain and input noise in one mode
+* model core: trip point, stage swings, small-signal chain, input noise and step response in one mode
 .include ../../spice/core.spice
 
 * MODE
-* The model bench sets fast_pin to 1 for fast mode and to 0 for micropower mode.
+* The model bench sets fast_pin to 1 for fast mode and to 0 for micropower mode, and settle to
+* the time allowed before the step.
 .param fast_pin = 1
+.param settle = 50n
 
 * SUPPLY AND BIAS
 vvdd vdd 0 {vdd}
@@ -14,9 +16,14 @@ xwvbp vbp vdd cparasitic c=20f
 xwvbn vbn 0 cparasitic c=10f
 
 * INPUTS
-* ref is held at 0.80 V and the tap input is swept. The ac and noise source is the tap.
+* ref is held at 0.80 V and the tap input is swept. The ac and noise source is the tap. vstep is
+* zero until the transient, where it takes the tap from its level at a 1.15 V rail to its level
+* at 1.03 V with a 1 ns edge. The step runs on this same instance so that, under mismatch, it
+* sees the trip level found here.
 vref ref 0 0.8
-vtap tap 0 dc 0.8 ac 1
+vtap tap_level 0 dc 0.8 ac 1
+vstep tap_step tap_level pwl(0 0 {settle} 0 {settle + 1n} -0.089)
+rtap tap_step tap 100
 
 * CORE AND DRIVER
 xcore vdd 0 vbp vbn ref tap out core
@@ -56,5 +63,19 @@ wrdata core_ac.txt v(xcore.xpreamp.stage1p)-v(xcore.xpreamp.stage1n) v(xcore.xpr
 noise v(xcore.prep, xcore.pren) vtap dec 10 10 10g
 setplot previous
 wrdata core_noise.txt inoise_spectrum
+
+* STEP
+alter vtap dc = 0.852
+save v(fast) v(vdd) v(reset) v(xcore.xcomparator.decision)
+if v(fast) > v(vdd) / 2
+  tran 20p 80n 0 20p
+else
+  tran 1n 1.6u 0 1n
+end
+let slope = deriv(v(xcore.xcomparator.decision))
+meas tran decision_slew min slope
+let decision_slew_v_per_ns = -decision_slew * 1e-9
+echo "decision_slew_v_per_ns = $&decision_slew_v_per_ns"
+wrdata step.txt v(xcore.xcomparator.decision) v(reset)
 .endc
 .end
