@@ -23,7 +23,7 @@ layout: netlists
 
 layout-png: layout
 	signoff extract signoff/core.toml
-	klayout -zz -r layout/png.py
+	python3 layout/png.py
 
 test: netlists
 	python3 -m pytest -q tests

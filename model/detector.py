@@ -36,7 +36,7 @@ class Decision:
     rate: float  # gm over C, from the comparator stage output (1/s)
     slew: float  # largest falling slope (V/s)
     swing: float  # healthy level down to the DC trip level (V)
-    lag: float  # output inverter and driver (s)
+    lag: float  # output inverter and driver after the DC trip level (s), can be negative
 
     def speed(self, drive):
         return self.slew * math.tanh(self.rate * drive / self.slew)
@@ -232,7 +232,8 @@ def mode_from(table, where):
         stages=tuple(Stage(*(_positive(stage, key, f"{where} stage {index + 1}") for key in ("gain", "swing", "tau")))
                      for index, stage in enumerate(stages)),
         decision=Decision(*(_positive(core.get("decision", {}), key, f"{where} decision")
-                            for key in ("rate", "slew", "swing", "lag"))),
+                            for key in ("rate", "slew", "swing")),
+                          _number(core.get("decision", {}), "lag", f"{where} decision")),
         noise=Noise(frequency, *(_series(noise, key, where, len(frequency)) for key in ("tap", "ref", "core"))),
     )
 

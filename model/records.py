@@ -102,12 +102,20 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build" / "records"))
     parser.add_argument("--samples", type=int, default=10)
     parser.add_argument("-j", "--jobs", type=int, default=2)
+    parser.add_argument("records", nargs="*", help="delay, points or temperature (default: all three)")
     arguments = parser.parse_args()
+    unknown = set(arguments.records) - {"delay", "points", "temperature"}
+    if unknown:
+        parser.error("unknown record " + ", ".join(sorted(unknown)))
     folder = Path(arguments.out)
     folder.mkdir(parents=True, exist_ok=True)
-    delay_overdrive(folder, arguments.jobs)
-    delay_points(folder, arguments.jobs)
-    threshold_temperature(folder, arguments.samples, arguments.jobs)
+    chosen = arguments.records or ["delay", "points", "temperature"]
+    if "delay" in chosen:
+        delay_overdrive(folder, arguments.jobs)
+    if "points" in chosen:
+        delay_points(folder, arguments.jobs)
+    if "temperature" in chosen:
+        threshold_temperature(folder, arguments.samples, arguments.jobs)
 
 
 if __name__ == "__main__":

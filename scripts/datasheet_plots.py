@@ -9,7 +9,6 @@ import textwrap
 from pathlib import Path
 
 import klayout.db as db
-import klayout.lay as lay
 import matplotlib.pyplot as plt
 from matplotlib.lines import Line2D
 from matplotlib.patches import Patch
@@ -17,6 +16,9 @@ from matplotlib.ticker import NullFormatter, ScalarFormatter
 from PIL import Image
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / 'layout'))
+from view import styled_view  # noqa: E402
+
 CORNERS = ['typical', 'slow_cold', 'slow_hot', 'fast_hot']
 MODES = ['fast', 'micro']
 MODE_TITLES = {'fast': 'Fast mode', 'micro': 'Micropower mode'}
@@ -26,18 +28,6 @@ MARKERS = {'typical': 'o', 'slow_cold': 's', 'slow_hot': '^', 'fast_hot': 'D'}
 FALLING_LIMITS = (1.065, 1.095)   # V
 CURRENT_LIMITS = {'fast': 200.0, 'micro': 4.0}   # uA, typical corner
 CELLS = ['preamp_stage1', 'preamp_stage2', 'preamp_stage3', 'preamp_stage4', 'comparator']
-
-# GDS LAYER, COLOUR, STIPPLE (as in layout/png.py)
-LAYERS = [
-    ('31/0', 0xc8c8ff, 1),   # NWell
-    ('1/0', 0x40a040, 0),    # Activ
-    ('5/0', 0xd04040, 0),    # GatPoly
-    ('8/0', 0x4060ff, 5),    # Metal1
-    ('10/0', 0xe0a000, 9),   # Metal2
-    ('30/0', 0xa000c0, 13),  # Metal3
-    ('19/0', 0x000000, 0),   # Via1
-    ('29/0', 0x000000, 0),   # Via2
-]
 
 plt.rcParams.update({'font.size': 7, 'axes.titlesize': 8, 'legend.fontsize': 6,
                      'lines.linewidth': 1.0, 'lines.markersize': 4})
@@ -227,7 +217,7 @@ def plot_delay(records, output):
     model = read_table(model_path, {'corner': word, 'mode': mode, 'overdrive_mv': number,
                                     'model_ns': number}, made_by)
     points = read_table(points_path, {'corner': word, 'mode': mode, 'overdrive_mv': number,
-                                      'transistor_ns': number}, made_by)
+                                      'transistor_ns': number, 'netlist': word}, made_by)
     require_modes(model, model_path)
     for rows, path in ((model, model_path), (points, points_path)):
         if any(row['overdrive_mv'] <= 0 for row in rows):
@@ -254,12 +244,14 @@ def plot_delay(records, output):
         axis.xaxis.set_minor_formatter(NullFormatter())
         axis.set_ylim(0, None)
         axis.set_title(MODE_TITLES[name])
-        axis.set_xlabel('overdrive below the falling threshold (mV)')
+        axis.set_xlabel('final rail level below 1.08 V (mV)')
         axis.set_ylabel('delay to reset (ns)')
         axis.grid(True, which='both', lw=0.3)
         axis.legend(frameon=False)
-    footer(figure, 'Lines: model, %s. Markers: transistor runs, %s.'
-           % (shown(model_path), shown(points_path)))
+    footer(figure, 'Rail step from 1.15 V with a 1 ns edge, delay from the rail crossing 1.08 V to '
+           'reset at vdd/2. Lines: model with parameters from the block runs at each corner, %s. '
+           'Markers: whole-detector transistor runs at typical (%s), %s.'
+           % (shown(model_path), points[0].get('netlist', 'netlist not recorded'), shown(points_path)))
     figure.tight_layout(rect=(0, 0.06, 1, 1))
     save(figure, output, 'delay_overdrive.png')
 
@@ -320,7 +312,10 @@ def plot_threshold_temperature(records, output):
             legend.setdefault(label, handle)
     figure.legend(legend.values(), legend.keys(), loc='lower center', ncol=2, frameon=False,
                   bbox_to_anchor=(0.5, 0.04))
-    footer(figure, 'Band and line: model. Points: transistor runs. From %s.' % shown(path))
+    footer(figure, 'Band and line: model, typical process at 3.3 V. Points: whole-detector transistor '
+           'runs made by the same model bench runs, with the same seeds. Under mismatch the block runs and the whole detector draw '
+           'their devices apart, so the band and the points agree in spread, not sample by sample. '
+           'From %s.' % shown(path))
     figure.tight_layout(rect=(0, 0.13, 1, 1))
     save(figure, output, 'threshold_temperature.png')
 
@@ -373,18 +368,7 @@ def plot_supply_current(records, output):
 
 # CORE LAYOUT
 def render_cell(path, scale):
-    view = lay.LayoutView()
-    view.load_layout(str(path), True)
-    view.clear_layers()
-    for source, colour, stipple in LAYERS:
-        layer = lay.LayerPropertiesNode()
-        layer.source = source
-        layer.fill_color = colour
-        layer.frame_color = colour
-        layer.dither_pattern = stipple
-        view.insert_layer(view.end_layers(), layer)
-    view.set_config('background-color', '#ffffff')
-    view.max_hier()
+    view = styled_view(path)
     box = view.active_cellview().cell.dbbox()
     width, height = round(box.width() * scale), round(box.height() * scale)
     pixels = view.get_pixels_with_options(width, height, 0, 1, 0, db.DBox(box))
@@ -418,7 +402,36 @@ def plot_core_layout(layout, output):
     save(figure, output, 'core_layout.png')
 
 
+# BIAS START-UP
+def plot_bias_startup(records, output):
+    path = records / 'bias_startup.csv'
+    rows = read_table(path, {name: number for name in (
+        'time_s', 'vdd_v', 'vbp_fast_v', 'vbn_fast_v', 'tail_fast_a', 'vbp_micro_v', 'vbn_micro_v',
+        'tail_micro_a')}, 'make records-transistor')
+    time_us = [row['time_s'] * 1e6 for row in rows]
+    figure, axes = plt.subplots(2, 2, figsize=(6, 4), sharex=True)
+    for column, (name, unit, scale) in enumerate((('fast', 'uA', 1e6), ('micro', 'nA', 1e9))):
+        top, bottom = axes[0][column], axes[1][column]
+        top.plot(time_us, [row['vdd_v'] for row in rows], color='0.5', label='vdd')
+        top.plot(time_us, [row['vbp_%s_v' % name] for row in rows], color='tab:blue', label='vbp')
+        top.plot(time_us, [row['vbn_%s_v' % name] for row in rows], color='tab:orange', label='vbn')
+        top.set_title(MODE_TITLES[name])
+        top.set_ylabel('V')
+        top.legend(frameon=False)
+        bottom.plot(time_us, [row['tail_%s_a' % name] * scale for row in rows], color='black')
+        bottom.set_ylabel('PMOS unit current (%s)' % unit)
+        bottom.set_xlabel('time (us)')
+        for axis in (top, bottom):
+            axis.grid(True, lw=0.3)
+    footer(figure, 'Bias cell schematic with 1 uA into iref while vdd ramps from 0 V in 20 us, '
+           'typical corner, block testbench benches/blocks/bias_startup.sp (make records-transistor, '
+           '%s).' % shown(path))
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    save(figure, output, 'bias_startup.png')
+
+
 PLOTS = {
+    'bias_startup': lambda arguments: plot_bias_startup(arguments.records, arguments.out),
     'transfer': lambda arguments: plot_transfer(arguments.records, arguments.out),
     'delay_overdrive': lambda arguments: plot_delay(arguments.records, arguments.out),
     'threshold_temperature': lambda arguments: plot_threshold_temperature(arguments.records,

@@ -155,8 +155,32 @@ def supply_current(runs):
                'divider_ua', 'extracted', 'run'], rows)
 
 
+# BIAS START-UP
+def bias_startup():
+    command = ['scripts/blockbench.sh', 'benches/blocks/bias_startup.sp', 'typical']
+    print(' '.join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (RECORDS / 'bias_startup.log').write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        fail('the bias start-up testbench exited with %d, log in bias_startup.log' % result.returncode)
+    path = ROOT / 'build' / 'blocks' / 'bias_startup' / 'typical' / 'bias_startup.dat'
+    if not path.exists():
+        fail('missing waveform file ' + str(path))
+    rows = []
+    for line in path.read_text().splitlines()[1:]:
+        fields = line.split()
+        if len(fields) != 8:
+            fail('garbled line in %s: %r' % (path, line))
+        rows.append(['%.4g' % float(field) for field in fields])
+    if len(rows) < 100:
+        fail('only %d points in %s' % (len(rows), path))
+    write_csv('bias_startup.csv', ['time_s', 'vdd_v', 'vbp_fast_v', 'vbn_fast_v', 'tail_fast_a',
+                                   'vbp_micro_v', 'vbn_micro_v', 'tail_micro_a'], rows)
+
+
 def main():
     write_config()
+    bias_startup()
     results = {}
     for name, bench, sweep, expected, arguments in SIMULATIONS:
         results[name] = (sweep, simulate(name, bench, expected, arguments))

@@ -169,9 +169,10 @@ def test_garbled_parameter_file_fails(tmp_path):
     lambda table: table["modes"]["fast"]["divider"].update(ratio="0.74"),
     lambda table: table["modes"]["fast"]["core"].update(offset=float("nan")),
     lambda table: table["modes"]["fast"]["core"]["stages"].pop(),
-    lambda table: table["modes"]["micro"]["core"]["decision"].update(lag=-1e-9),
+    lambda table: table["modes"]["micro"]["core"]["decision"].update(slew=-1e9),
+    lambda table: table["modes"]["micro"]["core"]["decision"].pop("lag"),
     lambda table: table["modes"]["micro"]["noise"]["core"].pop(),
-], ids=["mode", "ratio", "text", "nan", "stage", "negative", "noise"])
+], ids=["mode", "ratio", "text", "nan", "stage", "negative", "lag", "noise"])
 def test_damaged_parameter_fails(tmp_path, damage):
     table = parameter_table()
     damage(table)

@@ -64,10 +64,10 @@ foreach mode fast micro
 end
 
 * WAVEFORMS
-* For plots: time, then vbp, vbn and the tail unit current of each mode, on a 50 ns grid.
-linearize v(vbp_fast) v(vbn_fast) tail_fast v(vbp_micro) v(vbn_micro) tail_micro
+* For plots: time, vdd, then vbp, vbn and the tail unit current of each mode, on a 50 ns grid.
+linearize v(vdd) v(vbp_fast) v(vbn_fast) tail_fast v(vbp_micro) v(vbn_micro) tail_micro
 set wr_singlescale
 set wr_vecnames
-wrdata bias_startup.dat v(vbp_fast) v(vbn_fast) tail_fast v(vbp_micro) v(vbn_micro) tail_micro
+wrdata bias_startup.dat v(vdd) v(vbp_fast) v(vbn_fast) tail_fast v(vbp_micro) v(vbn_micro) tail_micro
 .endc
 .end

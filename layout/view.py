@@ -1,0 +1,30 @@
+import klayout.lay as lay
+
+# GDS LAYER, COLOUR, STIPPLE
+LAYERS = [
+    ('31/0', 0xc8c8ff, 1),   # NWell
+    ('1/0', 0x40a040, 0),    # Activ
+    ('5/0', 0xd04040, 0),    # GatPoly
+    ('8/0', 0x4060ff, 5),    # Metal1
+    ('10/0', 0xe0a000, 9),   # Metal2
+    ('30/0', 0xa000c0, 13),  # Metal3
+    ('19/0', 0x000000, 0),   # Via1
+    ('29/0', 0x000000, 0),   # Via2
+]
+
+
+def styled_view(path):
+    """A view of a GDS file with the layers and colours of the project's layout pictures."""
+    view = lay.LayoutView()
+    view.load_layout(str(path), True)
+    view.clear_layers()
+    for source, colour, stipple in LAYERS:
+        layer = lay.LayerPropertiesNode()
+        layer.source = source
+        layer.fill_color = colour
+        layer.frame_color = colour
+        layer.dither_pattern = stipple
+        view.insert_layer(view.end_layers(), layer)
+    view.set_config('background-color', '#ffffff')
+    view.max_hier()
+    return view

@@ -14,7 +14,7 @@ A compensated rhigh divider scales the rail onto a tap. Four limiting preamplifi
 
 ## Results
 
-The figures below come from `signoff run signoff/polder_watch.toml` (report in build/signoff/polder_watch/report.json) at the corners typical, slow_cold, slow_hot and fast_hot. In that run the preamplifier stages and the comparator are their extracted layouts (Magic, capacitance only), and the divider, bias cell and output driver are schematics with estimated wire loads. The schematic column is `signoff sim` of the same benches with `--schematic`. The drawn core's own rows are in signoff/core.toml and the layout notes. The model rows compare the Python model (doc/model.md) with the whole detector's DC sweeps at each corner. The datasheet is doc/datasheet.md.
+The figures below come from `signoff run signoff/polder_watch.toml` (report in build/signoff/polder_watch/report.json) at the corners typical, slow_cold, slow_hot and fast_hot. In that run the preamplifier stages and the comparator are their extracted layouts (Magic, capacitance only), and the divider, bias cell and output driver are schematics with estimated wire loads. The schematic column is `signoff sim` of the same benches with `--schematic`. The drawn core's own rows are in signoff/core.toml and the layout notes. The model rows compare the Python model (doc/model.md) with the whole detector's DC sweeps at each corner. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 | Row | Limit | Extracted core | Schematic | Status |
 |---|---|---|---|---|
@@ -30,7 +30,7 @@ The figures below come from `signoff run signoff/polder_watch.toml` (report in b
 | ripple_shift | under 10 mV | 0.007 to 0.24 mV | 0.07 to 0.18 mV | met |
 | ripple_hold | reset peak at most 1.65 V | 1.4 to 2.1 mV | 1.4 to 2.1 mV | met |
 | function_typical, function | 0 errors | 0 at every corner | 0 at every corner | met |
-| model_fast, model_micro | within 3 mV | MODEL_ROW | not run | met |
+| model_fast, model_micro | within 3 mV | 0.02 to 0.09 mV, 0.05 to 0.08 mV | 0.02 to 0.09 mV, 0.05 to 0.08 mV | met |
 
 Rows of our own, in the same runs:
 
@@ -40,7 +40,11 @@ Rows of our own, in the same runs:
 | power_up_fast, power_up_micro | reset low for 0 ns while vdd ramps from 1.8 V with the rail at 1.075 V | 0 ns | 0 ns | met |
 | rising_release | release at least 12 mV above the falling threshold, rail from 0 to 1.32 V in 20 us | 17.8 to 25.6 mV | 20.6 to 27.1 mV | met |
 | dip_hold | reset low for 0 ns at 1.090 V after a 200 ns dip to 1.075 V from a rail at 1.32 V | 0 ns, the tap 4.8 to 6.8 mV below ref | not run | met |
-| model_delay | model within 10% of response_fast at typical | DELAY_ROW | not run | met |
+| power_up_healthy_micro | reset low for 0 ns between its first assertion and its release, vdd from 0 V in 20 us, rail at 1.2 V, micropower mode | 0 ns | 0 ns at typical | met |
+| fast_setup | response at most 10 ns to a step 2 us after the fast pin rises | 7.04 to 9.07 ns | 7.51 ns at typical | met |
+| collapse_fast_slow, collapse_fast_quick, collapse_micro_slow, collapse_micro_quick | reset low for 0 ns after its trip while the rail falls to 0 V in 1 us or 10 ns and stays there | 0 ns | 0 ns at typical | met |
+| iref_open_fast, iref_open_micro | reset low for 0 ns above 1.8 V of vdd with iref open | 0 ns | not run | met |
+| model_delay | model within 10% of response_fast, typical | 6.05% | 4.43% | met |
 
 `signoff run signoff/core.toml` ends with SIGNOFF PASS: zero DRC errors and an LVS match on all five drawn cells, zero counts of our own LU.b and wide-line spacing script on each, the layout fault caught, and core_delay (preamplifier and comparator alone, at most 8.5 ns) at 6.67 to 8.48 ns on the extracted layout.
 
@@ -48,7 +52,15 @@ Rows of our own, in the same runs:
 - Below the bias start-up no circuit can drive reset. The power_up bench prints the highest vdd at which reset was still low with the rail low: 1.16 to 1.44 V in fast mode and 0.52 to 1.30 V in micropower mode over the corners on the extracted core.
 - The mismatch band differs between the two runs mostly by the draw. Other seeds give a sigma of 3.7 to 4.2 mV on either netlist (the margin notes).
 
-PENDING_LINE
+Planted faults, each a patch that the faults check applies to a copy (tests/faults):
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| pair_well_on_vdd (signoff/core.toml) | a preamplifier pair's well tied to vdd instead of its common source | lvs |
+| divider_tap_one_unit_low | the tap taken one unit low in the string (22 units above, 59 below) | falling_fast, 1.0981 V at every corner; the model's falling threshold moves with it |
+| micro_stack_short | the eighth device of the micropower mirror stack with its source on vss | current_micro, 6.11 uA |
+
+signoff/pending is empty. Every binding row is met, and the stretch row response_fast_stretch (5 ns) is printed as missed, which gates nothing.
 
 ## Running
 
@@ -57,6 +69,7 @@ make signoff    # builds the netlists and the layout, then signoff run on each c
 make test       # the tests of our own bench measurements and layout rule script
 make layout     # draws the core in Magic into build/layout (make layout-png renders doc/layout)
 make crossings  # every block testbench at the crossings of the ranges, into build/crossings
+make records    # model records at every corner and over temperature, into build/records (model/records.py)
 make plots      # the datasheet curves into doc/datasheet (scripts/datasheet_plots.py)
 ```
 
@@ -82,9 +95,10 @@ The fast pin must be raised at least 2 us before the first droop that fast mode 
 |---|---|
 | xschem | leaf cells (divider, bias, preamp_stage1 to 4, comparator, output_driver); divider.py, preamp_stages.py and comparator.py write their schematics |
 | spice | preamp, core and polder_watch, hand-written |
-| benches | the sign-off benches, plain ngspice decks; benches/blocks holds the block testbenches |
+| benches | the sign-off benches, plain ngspice decks; benches/blocks holds the block testbenches and benches/model the model's block runs |
+| model | the Python model (detector.py), its parameter extraction (extract.py), the model bench (bench.py) and the records (records.py) |
 | layout | core.py draws the preamplifier stages and the comparator in Magic, png.py renders their pictures |
 | scripts | the block testbench runner, the crossings run, our own layout rule counts, the transistor runs for the datasheet and its plots |
 | signoff | the configurations of the detector (polder_watch.toml) and of the drawn core (core.toml), our copies of the locked limits, and the pending list |
 | tests | tests of the bench measurements on ideal stand-in cells and of the rule script on small layouts, with their cases in tests/cases and the layout fault in tests/faults |
-| doc | block notes, layout notes with pictures, margin and crossings notes, the design review table, notes on design failures and the datasheet curves (doc/datasheet) |
+| doc | the datasheet (datasheet.md) and its curves (doc/datasheet), block notes, the model notes, layout notes with pictures, margin and crossings notes, the design review table and notes on design failures |

@@ -45,4 +45,41 @@ The first cut took each stage's time constant from the group delay at 1 kHz. At 
 
 ## Results
 
-TBD
+The figures are from the model bench in the sign-off run (`signoff run signoff/polder_watch.toml`), with the preamplifier stages and the comparator extracted and the other cells as schematics. The transistor thresholds are the whole detector's DC sweeps (threshold_fast and threshold_micro) that the bench runs itself. `signoff sim` of the same bench with `--schematic` gave the same threshold errors to 0.1 uV, and a delay error of 4.43% at typical.
+
+| Figure | typical | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| falling threshold, fast, model (V) | 1.07981 | 1.07983 | 1.07972 | 1.07979 |
+| falling threshold, fast, transistors (V) | 1.0799 | 1.0799 | 1.0797 | 1.0797 |
+| threshold_error_fast_mv (at most 3) | 0.095 | 0.068 | 0.024 | 0.093 |
+| falling threshold, micropower, model (V) | 1.07998 | 1.07998 | 1.07995 | 1.08002 |
+| falling threshold, micropower, transistors (V) | 1.0799 | 1.0799 | 1.0799 | 1.0801 |
+| threshold_error_micro_mv (at most 3) | 0.081 | 0.081 | 0.054 | 0.077 |
+| rising threshold, fast, model (V) | 1.09978 | 1.09981 | 1.09968 | 1.09974 |
+| threshold noise, fast, at the rail (uV rms) | 245 | 209 | 280 | 279 |
+| threshold noise, micropower, at the rail (uV rms) | 277 | 237 | 318 | 317 |
+| response, fast, model (ns) | 7.86 | 7.16 | 9.18 | 8.76 |
+| response_fast, transistors (ns) | 7.41 | 6.81 | 8.68 | 8.33 |
+| response, micropower, model (ns) | 157.6 | 142.7 | 187.7 | 175.0 |
+| response_micro, transistors (ns) | 156.3 | 143.9 | 183.9 | 174.8 |
+
+- The thresholds agree to a tenth of a millivolt, which is the 0.2 mV step of the whole detector's sweeps. The model reads the divider ratio, the reference and the core's trip, and the whole detector adds nothing to them at DC.
+- The bench compares the fast-mode response at typical (row model_delay, at most 10%): 6.05%. The transistor responses at the other corners are the sign-off figures of response_fast and response_micro, which the bench does not run. The model is 5.1 to 6.0% slow in fast mode and within 2.1% in micropower mode at every corner.
+- The noise is 49 to 72 uV from each of the tap and ref and 197 to 306 uV from the core, all referred to the rail. The bench prints each part (noise_tap, noise_ref and noise_core).
+
+## Records
+
+`make records` (model/records.py) runs the model bench at every corner and over temperature, and the whole detector on the response_overdrive testbench at typical, into build/records. The datasheet's curves are drawn from these files.
+
+Delay against overdrive, typical, for a step from 1.15 V to a final level below 1.08 V with a 1 ns edge:
+
+| Final level below 1.08 V (mV) | 5 | 10 | 20 | 50 | 100 | 200 |
+|---|---|---|---|---|---|---|
+| fast, model (ns) | 11.05 | 9.99 | 8.94 | 7.86 | 7.44 | 7.31 |
+| fast, transistors (ns) | 11.13 | 9.91 | 8.74 | 7.41 | 6.66 | 6.18 |
+| micropower, model (ns) | 209.6 | 192.3 | 175.5 | 157.6 | 149.8 | 147.2 |
+| micropower, transistors (ns) | 233.6 | 208.8 | 183.1 | 156.3 | 141.8 | 132.0 |
+
+The model follows the transistors within 2.2% from 5 to 20 mV in fast mode and near the specification's step in micropower mode. With larger overdrives it is slow, by up to 18% in fast mode and 12% in micropower mode at 200 mV, and at 5 mV in micropower mode it is 10% fast. We have not traced where the transistors gain or lose that time against the model's stages, which saturate at the swings of the DC sweep.
+
+TEMPERATURE
