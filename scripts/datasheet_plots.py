@@ -263,7 +263,7 @@ def plot_threshold_temperature(records, output):
                              'model_v': number, 'transistor_v': optional_number}, 'make records')
     require_modes(rows, path)
 
-    figure, axes = plt.subplots(1, 2, figsize=(6, 4), sharey=True)
+    figure, axes = plt.subplots(1, 2, figsize=(6, 4.6), sharey=True)
     extremes = list(FALLING_LIMITS)
     for axis, name in zip(axes, MODES):
         ours = [row for row in rows if row['mode'] == name]
@@ -311,12 +311,12 @@ def plot_threshold_temperature(records, output):
         for handle, label in zip(*axis.get_legend_handles_labels()):
             legend.setdefault(label, handle)
     figure.legend(legend.values(), legend.keys(), loc='lower center', ncol=2, frameon=False,
-                  bbox_to_anchor=(0.5, 0.04))
+                  bbox_to_anchor=(0.5, 0.085))
     footer(figure, 'Band and line: model, typical process at 3.3 V. Points: whole-detector transistor '
-           'runs made by the same model bench runs, with the same seeds. Under mismatch the block runs and the whole detector draw '
-           'their devices apart, so the band and the points agree in spread, not sample by sample. '
-           'From %s.' % shown(path))
-    figure.tight_layout(rect=(0, 0.13, 1, 1))
+           'runs made by the same model bench runs, with the same seeds. Under mismatch the block '
+           'runs and the whole detector draw their devices apart, so the band and the points '
+           'compare in spread only, not sample by sample. From %s.' % shown(path))
+    figure.tight_layout(rect=(0, 0.19, 1, 1))
     save(figure, output, 'threshold_temperature.png')
 
 

@@ -66,14 +66,14 @@ signoff/pending is empty. Every binding row is met, and the stretch row response
 
 ```
 make signoff    # builds the netlists and the layout, then signoff run on each configuration in signoff/
-make test       # the tests of our own bench measurements and layout rule script
+make test       # the tests of our own bench measurements, the model, the plot script and the layout rule script
 make layout     # draws the core in Magic into build/layout (make layout-png renders doc/layout)
 make crossings  # every block testbench at the crossings of the ranges, into build/crossings
 make records    # model records at every corner and over temperature, into build/records (model/records.py)
 make plots      # the datasheet curves into doc/datasheet (scripts/datasheet_plots.py)
 ```
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem, Magic, KLayout, make, python3 with pytest, the klayout module and matplotlib (for `make plots`), and the IHP SG13G2 PDK under PDK_ROOT. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. `make blocks CORNER=slow_hot` runs the block testbenches under benches/blocks, which are not gated. `.ci/run` is the CI job.
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem, Magic, KLayout, make, python3 with pytest, the klayout module and matplotlib (for `make plots` and its tests), and the IHP SG13G2 PDK under PDK_ROOT. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. `make blocks CORNER=slow_hot` runs the block testbenches under benches/blocks, which are not gated. `.ci/run` is the CI job.
 
 ## Ports
 
@@ -100,5 +100,5 @@ The fast pin must be raised at least 2 us before the first droop that fast mode 
 | layout | core.py draws the preamplifier stages and the comparator in Magic, png.py renders their pictures |
 | scripts | the block testbench runner, the crossings run, our own layout rule counts, the transistor runs for the datasheet and its plots |
 | signoff | the configurations of the detector (polder_watch.toml) and of the drawn core (core.toml), our copies of the locked limits, and the pending list |
-| tests | tests of the bench measurements on ideal stand-in cells and of the rule script on small layouts, with their cases in tests/cases and the layout fault in tests/faults |
+| tests | tests of the bench measurements on ideal stand-in cells, of the model and the plot script on known answers and garbled inputs, and of the rule script on small layouts, with their cases in tests/cases and the layout fault in tests/faults |
 | doc | the datasheet (datasheet.md) and its curves (doc/datasheet), block notes, the model notes, layout notes with pictures, margin and crossings notes, the design review table and notes on design failures |

@@ -162,7 +162,7 @@ Response time against the final rail level below 1.08 V, for a step from 1.15 V 
 
 ![Falling threshold against temperature](datasheet/threshold_temperature.png)
 
-Falling threshold of the model from -40 to 105 C at typical process and 3.3 V, with the mean and 3 sigma of 10 mismatch samples at each temperature, and the whole detector's DC sweeps of the same runs (temperature records).
+Falling threshold of the model from -40 to 105 C at typical process and 3.3 V, with the mean and 3 sigma of 10 mismatch samples at each temperature, and the whole detector's DC sweeps of the same runs (temperature records). The nominal model follows the transistors within 0.1 mV at every temperature. Its mismatch spread is 25 to 34% wider than the transistors', because its block runs draw their devices apart from the whole detector's (model notes).
 
 ![Supply current](datasheet/supply_current.png)
 

@@ -82,4 +82,14 @@ Delay against overdrive, typical, for a step from 1.15 V to a final level below 
 
 The model follows the transistors within 2.2% from 5 to 20 mV in fast mode and near the specification's step in micropower mode. With larger overdrives it is slow, by up to 18% in fast mode and 12% in micropower mode at 200 mV, and at 5 mV in micropower mode it is 10% fast. We have not traced where the transistors gain or lose that time against the model's stages, which saturate at the swings of the DC sweep.
 
-TEMPERATURE
+Threshold against temperature, typical process at 3.3 V, from -40 to 105 C, the nominal run and 10 mismatch samples at each temperature (build/records/threshold_temperature.csv):
+
+| Figure | -40 C | -15 C | 27 C | 65 C | 105 C |
+|---|---|---|---|---|---|
+| fast, model less transistors, nominal (mV) | 0.027 | 0.054 | 0.095 | 0.078 | 0.051 |
+| fast, sigma of 10 samples, model / transistors (mV) | 3.28 / 2.73 | 3.34 / 2.75 | 3.40 / 2.71 | 3.43 / 2.66 | 3.45 / 2.63 |
+| micropower, model less transistors, nominal (mV) | 0.094 | 0.094 | 0.081 | 0.081 | 0.081 |
+| micropower, sigma of 10 samples, model / transistors (mV) | 3.48 / 2.68 | 3.53 / 2.69 | 3.58 / 2.72 | 3.62 / 2.72 | 3.65 / 2.72 |
+
+- The nominal model follows the whole detector within 0.1 mV at every temperature, and the nominal threshold moves by 0.2 mV at most from -40 to 105 C in either mode, which is the step of the DC sweeps.
+- With mismatch the model's spread is 25 to 34% wider than the transistors', and a single sample differs by up to 11.2 mV. The block testbenches of the model bench and the whole detector draw their mismatch separately, device for device, so a sample of the model is not the same circuit as the same sample of the whole detector. The records give the spread of each, not a sample-by-sample check of the model. The mismatch row of the specification is judged on the whole detector alone.
