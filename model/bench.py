@@ -130,6 +130,7 @@ def main():
     measured = transistors(folder, header, netlist, env["SIGNOFF_CORNER"])
 
     # MODEL AGAINST TRANSISTORS
+    responses = {}
     for name, mode in modes.items():
         falling = detector.falling_threshold(mode)
         print(f"model_falling_{name}_v = {falling:.6f}")
@@ -144,9 +145,10 @@ def main():
         if response is None:
             raise BenchError(f"the model never asserts reset in {name} mode")
         print(f"model_delay_{name}_ns = {response * 1e9:.3f}")
+        responses[name] = response
     if "delay_fast" in measured:
         print(f"transistor_delay_fast_ns = {measured['delay_fast'] * 1e9:.3f}")
-        error = (detector.delay(modes["fast"]) / measured["delay_fast"] - 1) * 100
+        error = (responses["fast"] / measured["delay_fast"] - 1) * 100
         print(f"delay_error_fast_pct = {abs(error):.2f}")
 
 

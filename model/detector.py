@@ -25,7 +25,7 @@ class Divider:
 class Stage:
     gain: float
     swing: float  # output limit (V)
-    tau: float  # first moment of the step response (s)
+    tau: float  # 1/(2 pi f) where the stage's phase lag reaches 45 degrees (s)
 
     def target(self, drive):
         return self.swing * math.tanh(self.gain * drive / self.swing)
@@ -124,22 +124,32 @@ def crossing(start, end, edge, at, level):
     return at + edge * (start - level) / (start - end)
 
 
-def chain_response(stages, drive, level, stop, step=None):
-    """First time at which the last stage's output reaches level, for a drive that starts at rest."""
-    step = step or min(stage.tau for stage in stages) / 200.0
+def settled_outputs(stages, signal):
+    """Each stage's output at rest for a constant input."""
     outputs = []
-    signal = drive(0.0)
     for stage in stages:
         signal = stage.target(signal)
         outputs.append(signal)
+    return outputs
+
+
+def advance(stages, outputs, signal, step):
+    """One time step of the stage chain driven by signal; returns the last stage's output."""
+    for index, stage in enumerate(stages):
+        outputs[index] += (stage.target(signal) - outputs[index]) * -math.expm1(-step / stage.tau)
+        signal = outputs[index]
+    return signal
+
+
+def chain_response(stages, drive, level, stop, step=None):
+    """First time at which the last stage's output reaches level, for a drive that starts at rest."""
+    step = step or min(stage.tau for stage in stages) / 200.0
+    outputs = settled_outputs(stages, drive(0.0))
     time = 0.0
     while time < stop:
         time += step
-        signal = drive(time)
         last = outputs[-1]
-        for index, stage in enumerate(stages):
-            outputs[index] += (stage.target(signal) - outputs[index]) * -math.expm1(-step / stage.tau)
-            signal = outputs[index]
+        signal = advance(stages, outputs, drive(time), step)
         if signal >= level:
             return time - step * (signal - level) / (signal - last)
     return None
@@ -157,21 +167,13 @@ def response_time(mode, rail, stop):
         tap = divider.ratio_edge * rail(time) + (divider.ratio - divider.ratio_edge) * string
         return trip_level(mode) - tap
 
-    outputs = []
-    signal = drive(0.0)
-    for stage in stages:
-        signal = stage.target(signal)
-        outputs.append(signal)
+    outputs = settled_outputs(stages, drive(0.0))
     fallen = 0.0  # decision node below its healthy level
     time = 0.0
     while time < stop:
         time += step
         string += (rail(time) - string) * -math.expm1(-step / divider.tau)
-        signal = drive(time)
-        for index, stage in enumerate(stages):
-            outputs[index] += (stage.target(signal) - outputs[index]) * -math.expm1(-step / stage.tau)
-            signal = outputs[index]
-        speed = decision.speed(signal)
+        speed = decision.speed(advance(stages, outputs, drive(time), step))
         fallen = max(0.0, fallen + speed * step)
         if fallen >= decision.swing:
             return time - (fallen - decision.swing) / speed + decision.lag

@@ -7,6 +7,9 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / 'model'))
+import extract  # noqa: E402
+
 RECORDS = ROOT / 'build' / 'records'
 RUNS = RECORDS / 'runs'
 CONFIG = RECORDS / 'datasheet.toml'
@@ -93,15 +96,14 @@ def need(figures, names, folder):
     return [figures[name] for name in names]
 
 
-def read_sweep(path):
+def read_wrdata(path, columns):
+    """Rows of a wrdata file (scale and columns), at least 100 of them."""
     if not path.exists():
-        fail('missing sweep data ' + str(path))
-    rows = []
-    for line in path.read_text().splitlines()[1:]:
-        fields = line.split()
-        if len(fields) != 3:
-            fail('garbled line in %s: %r' % (path, line))
-        rows.append((float(fields[1]), float(fields[2])))
+        fail('missing waveform file ' + str(path))
+    try:
+        rows = extract.table(path, columns)
+    except ValueError as error:
+        fail(str(error))
     if len(rows) < 100:
         fail('only %d points in %s' % (len(rows), path))
     return rows
@@ -131,7 +133,7 @@ def transfer(folders):
                                extracted_cells(folder)))
             for direction in DIRECTIONS:
                 path = folder / ('transfer_%s_%s.txt' % (mode, direction))
-                for rail, reset in read_sweep(path):
+                for _, rail, reset in read_wrdata(path, 2):
                     sweeps.append((folder.name, mode, direction, '%.6f' % rail, '%.6g' % reset))
     write_csv('transfer_sweeps.csv', ['corner', 'mode', 'direction', 'rail_v', 'reset_v'], sweeps)
     write_csv('transfer_thresholds.csv',
@@ -164,16 +166,7 @@ def bias_startup():
     if result.returncode != 0:
         fail('the bias start-up testbench exited with %d, log in bias_startup.log' % result.returncode)
     path = ROOT / 'build' / 'blocks' / 'bias_startup' / 'typical' / 'bias_startup.dat'
-    if not path.exists():
-        fail('missing waveform file ' + str(path))
-    rows = []
-    for line in path.read_text().splitlines()[1:]:
-        fields = line.split()
-        if len(fields) != 8:
-            fail('garbled line in %s: %r' % (path, line))
-        rows.append(['%.4g' % float(field) for field in fields])
-    if len(rows) < 100:
-        fail('only %d points in %s' % (len(rows), path))
+    rows = [['%.4g' % value for value in row] for row in read_wrdata(path, 7)]
     write_csv('bias_startup.csv', ['time_s', 'vdd_v', 'vbp_fast_v', 'vbn_fast_v', 'tail_fast_a',
                                    'vbp_micro_v', 'vbn_micro_v', 'tail_micro_a'], rows)
 
