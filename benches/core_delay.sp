@@ -16,7 +16,7 @@ rref ref inp 1k
 vtap tap_source 0 pwl(0 0.852 5n 0.852 6n 0.763)
 rtap tap_source inn 100
 
-xdut vdd 0 vbp vbn inp inn out core
+xdut vdd 0 vbp vbn inp inn vdd out core
 cload out 0 5f
 ein in 0 vol='v(inp)-v(inn)'
 

@@ -5,7 +5,9 @@ The plan was read by reviewers who had only the specification and the plan, and 
 cases through it by hand. A second reading of the plan added R11 to R13. R14, R15 and R24 came from a review of
 the first cut and from runs outside the project's testbenches. Two fresh readings of the changed comparator and bias cell, each
 given only the specification and the changed plan, added R16 to R20 and R21 to R23, and a reading of the changed divider, made after it was built,
-added R25 and R26. Each case below was fixed in
+added R25 and R26. The plan for the reference watch and the drawn detector was read once more, which gave
+W1 to W4, and a review of the drawn core gave V4. The watch as built departs from that plan, so its
+changed plan went to one more fresh reader, whose cases are W5 to W8. Each case below was fixed in
 the circuit or the benches, or is carried as an open item. The last column names the run that shows the
 case, and says where that run has not been made yet.
 
@@ -244,12 +246,83 @@ case, and says where that run has not been made yet.
      - With vref at 0 V the tap never falls below ref, so reset never asserts, in either mode and at
        every corner. Nothing in the cell checks that the reference is present.
      - medium, for the integrator
-     - None in the cell. The datasheet states it, and the reference must be present before reset is
-       used.
-     - vref_zero testbench, under signoff sim only
+     - The reference watch (W1 to W8) holds reset while the reference is missing, low, late or moving.
+     - ref_lost, ref_watch_level, ref_late and ref_drop rows, every corner
    * - R29
      - With iref open there is no bias current. vbn sits 27 to 96 mV above vss, the comparator's output
        inverter cannot pull down, and reset stays asserted whatever the rail does.
      - low (fails safe)
      - None. The datasheet states that the chip stays in reset without iref.
      - iref_open testbench and its rows, every corner
+   * - W1
+     - A reference that starts late releases reset on a low rail. The pin passes the watch level within
+       nanoseconds, while ref settles through the filter (3.8 us typical, 5.9 us at slow_cold). With
+       the rail at 1.05 V after a trip the main path reads healthy until ref passes 0.778 V.
+     - high
+     - A slow copy of the reference filter (80 units and 2.1 pF, five times slower), driven by vref
+       itself, so a power-up with the reference present is not delayed. As built, the permit waits
+       until vref and the copy agree within about 28 mV (W5), 38 to 110 us after a step.
+     - ref_late row (step and 100 us ramp, both modes), every corner
+   * - W2
+     - The watch had no safe default and lost both races: with vref at 0 V the main path releases at
+       1.40 to 1.81 V of vdd, and with vref lost during a trip ref falls below the tap in about 87 ns,
+       faster than a micropower comparator.
+     - high
+     - watch_ok gates Mpermit in series with the comparator's ready sense, so a missing permit holds
+       reset through Mhold. As built, the pin sense is a common-gate stage on the vref pin that drops
+       the permit 5 to 6 ns after the pin is lost, and Mpermit_up raises ready_b within nanoseconds.
+     - ref_lost_fast, ref_lost_micro and ref_drop rows, every corner
+   * - W3
+     - A device on the decision node breaks core_delay, which had 0.02 ns to spare.
+     - medium
+     - Nothing added on the decision node. The permit sits in the ready branch, and Mpermit_up has a
+       row of its own in the comparator's layout so that the decision spine keeps its length.
+     - core_delay on the extracted comparator: 8.48 ns at slow_hot, before and after
+   * - W4
+     - The area budget held neither the capacitor array nor the watch string.
+     - low
+     - Budget of about 55,000 um2 with the strings under the capacitor array.
+     - not yet run: the divider, bias cell, output driver and watch are still schematics
+   * - V4
+     - xschem/comparator.py typed the comparator's irregular schematic from a device list, so a change
+       made in xschem would be lost on the next run.
+     - low
+     - xschem/comparator.sch is the kept source and the script is gone. It gained the watch_ok port and
+       the permit devices by hand.
+     - make netlists builds the comparator from xschem/comparator.sch alone
+   * - W5
+     - A reference that rises slowly gets the permit once its slow copy passes the watch level, while
+       the pin is still ramping. In the reader's approximate deck, with the rail at 1.05 V, a 300 us ramp
+       gave the permit for 4.6 us at typical and 23.6 us at slow_hot with ref well below the tap.
+     - high
+     - The permit needs vref and its slow copy to agree within about 28 mV, which holds a reference
+       rising faster than about 1.6 mV/us (typical) until it stops. The limit that remains is stated in
+       the datasheet: a 0 to 0.8 V ramp of 1 ms is taken for a settled reference at three corners.
+     - watch_reference block testbench (100 us, 300 us and 1 ms ramps), every corner, not gated
+   * - W6
+     - A reference lost slowly during a trip moves ref below the tap after an 18 mV drop, 120 to 230 mV
+       before the pin reaches the watch level. In the reader's approximate deck a 10 us fall held the
+       permit with ref below the tap for 1 to 2.2 us.
+     - high
+     - settled also falls while vref runs more than about 15 mV below the slow copy. A 10 us fall is
+       caught at every corner and a 100 us fall at typical and slow_cold. At fast_hot and slow_hot a
+       100 us fall still leaves 1.4 us and 0.28 us, and a 1 ms fall is a slowly sagging reference,
+       which moves the threshold by 1.35 times the sag. Both stand in the datasheet.
+     - watch_reference block testbench (10 us, 100 us and 1 ms falls), every corner, not gated
+   * - W7
+     - A fast vdd power-up with no reference, or with the reference just behind vdd, left the level
+       node near 0 V and both senses undecided with their outputs pulled up. The same fault was met
+       on the built cell: reset fell to 0 V in fast mode about 1 us into a 1 us ramp with vref at 0 V.
+     - high
+     - The level string's capacitors are in the ratio of its segments, so level is 0.19 vdd from the
+       first nanosecond, and a capacitor to vdd starts level_gate near its level (design failure notes).
+     - ref_lost_quick_fast and ref_lost_quick_micro rows (1 us ramp), every corner; the watch block
+       testbench (absent_peak_v) and watch_reference (reference 0.5 us behind vdd)
+   * - W8
+     - A fast vdd power-up with the reference present fired the clear, because pin_ok lagged vdd while
+       the 20 nA bias settled. In the reader's approximate deck the permit came and went, and was then
+       withdrawn for 21 to 33 us on a healthy rail. The same fault failed the function sequence on the built cell.
+     - medium
+     - lost is driven by a copy of the pin sense's current and held low otherwise, and the bias starts
+       near its level through a capacitor to vss (design failure notes).
+     - function rows (power-ups of 1 us), every corner; the watch block testbench (power_up_us)

@@ -144,11 +144,15 @@ COMPARATOR = dict(
         Row('pmos', 'vdd', every('Mready_feed'), every('Mready_pair'), every('Mrep'), every('Mready_load'),
             every('Mpull'), every('M11'), right=True),
         Row('nmos', 'vss', every('Mstarve'), every('M12'), right=True),
-        Row('nmos', 'vss', every('Mshift'), every('Mreplica'), every('Mready_diode'), every('Mready')),
+        Row('nmos', 'vss', every('Mshift'), every('Mreplica'), every('Mready_diode'), every('Mready'),
+            every('Mpermit')),
+        # Mpermit_up is placed in a separate row below the decision rows, because a watch_ok gate strap
+        # in the Mready_load row would make that row taller and lengthen the decision spine that crosses it.
+        Row('pmos', 'vdd', every('Mpermit_up')),
     ],
     left=['load_inp', 'sink', 'starve', 'inp', 'common', 'clamp_gate', 'replica', 'ready_b', 'ready', 'ready_top',
-          'vss', 'vdd', 'vbn'],
-    right=['decision', 'load_inn', 'out', 'inn', 'common', 'vss', 'vdd', 'vbp'],
+          'ready_src', 'vss', 'vdd', 'vbn'],
+    right=['decision', 'load_inn', 'out', 'inn', 'common', 'vss', 'vdd', 'vbp', 'watch_ok'],
 )
 
 PLANS = {'preamp_stage%d' % stage: STAGE for stage in (1, 2, 3, 4)}

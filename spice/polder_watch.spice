@@ -5,7 +5,8 @@
 .subckt polder_watch vdd vss rail vref iref fast reset
 xdivider rail tap hyst hystb vref ref vss divider
 xbias vdd vss iref fast vbp vbn bias
-xcore vdd vss vbp vbn ref tap decision core
+xwatch vdd vss iref vref watch_ok watch
+xcore vdd vss vbp vbn ref tap watch_ok decision core
 xdriver vdd vss decision reset hyst hystb output_driver
 
 * WIRE LOADS
@@ -21,4 +22,5 @@ xwhystb hystb vss cparasitic c=8f
 xwreset reset vss cparasitic c=10f
 xwfast fast vss cparasitic c=10f
 xwiref iref vss cparasitic c=10f
+xwwatch_ok watch_ok vss cparasitic c=10f
 .ends polder_watch

@@ -205,3 +205,151 @@ def test_figures_of_a_detector_that_never_trips_are_not_printed(bench, names, pl
     code, figures = simulate(bench, planted, [("comparator", planted)])
     assert code != 0
     assert not set(names) & set(figures)
+
+
+# REFERENCE WATCH
+def simulated(name, bench):
+    """Whether ngspice got as far as an analysis in the last run of a bench, so that a failure is the circuit's own."""
+    log = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench / "typical" / "run.log"
+    return log.exists() and "No. of Data Rows" in log.read_text()
+
+
+# The slow copy, 8.001 MOhm with the pin resistor and 2.1 pF, charges towards 0.7999 V and passes
+# 0.19 x 3.3 = 0.627 V after 16.80 us x ln(0.7999 / 0.1729) = 25.74 us.
+def test_lost_reference_on_an_ideal_watch():
+    code, figures = simulate("ref_lost")
+    assert code == 0
+    assert figures["low_fast_ns"] == 0 and figures["low_micro_ns"] == 0
+    assert figures["release_fast_us"] == pytest.approx(25.74, abs=0.02)
+    assert figures["release_micro_us"] == pytest.approx(25.74, abs=0.02)
+    assert figures["valid_from_fast_v"] < 0.5 and figures["valid_from_micro_v"] < 0.5
+
+
+# Without the slow copy the permit comes as the pin passes 0.627 V, 0.78 ns into the 1 ns edge,
+# and reset falls 5 ns of line later.
+def test_lost_reference_without_a_slow_copy():
+    code, figures = simulate("ref_lost", "watch_no_slow_copy", [("watch", "watch_no_slow_copy")])
+    assert code == 0
+    assert figures["low_fast_ns"] == 0
+    assert figures["release_fast_us"] == pytest.approx(0.0058, abs=0.0005)
+    assert figures["release_micro_us"] == pytest.approx(0.0058, abs=0.0005)
+
+
+# With the watch tied to vdd, reset is low from vdd = 1.8 V at 10.91 us to the step at 30 us.
+@pytest.mark.xfail(strict=True, reason="with ref at 0 V the ideal comparator never asserts reset, so without a watch there is no release after the step and ref_lost prints nothing")
+def test_lost_reference_without_a_watch():
+    code, figures = simulate("ref_lost", "watch_tied_high", [("watch", "watch_tied_high")])
+    assert figures["low_fast_ns"] == pytest.approx(19091, abs=25)
+    assert figures["low_micro_ns"] == pytest.approx(19091, abs=25)
+
+
+def test_watch_level_of_an_ideal_watch():
+    code, figures = simulate("ref_watch_level")
+    assert code == 0
+    assert figures["level_fast_v"] == pytest.approx(0.19 * 3.3, abs=1e-3)
+    assert figures["level_micro_v"] == pytest.approx(0.19 * 3.3, abs=1e-3)
+
+
+def test_late_reference_on_an_ideal_watch():
+    code, figures = simulate("ref_late")
+    assert code == 0
+    assert figures["low_ns"] == 0
+
+
+# The ramp passes 0.627 V at 5 + 100 x 0.627 / 0.8 = 83.38 us, where the permit comes at once, and the
+# released tap 1.05 x 60 / 81 = 0.7778 V at 102.22 us, where reset is asserted again. The step passes
+# both within 0.2 ns.
+def test_late_reference_without_a_slow_copy():
+    code, figures = simulate("ref_late", "watch_no_slow_copy", [("watch", "watch_no_slow_copy")])
+    assert code == 0
+    assert figures["low_step_fast_ns"] <= 1 and figures["low_step_micro_ns"] <= 1
+    assert figures["low_ramp_fast_ns"] == pytest.approx(18847, abs=20)
+    assert figures["low_ramp_micro_ns"] == pytest.approx(18847, abs=20)
+    assert figures["low_ns"] == pytest.approx(2 * 18847, abs=40)
+
+
+# Without a watch, reset is low from 1 us until ref passes the released tap at 0.7778 V, plus 5 ns
+# of line: 5.001 us on the step and 102.222 us on the ramp.
+def test_late_reference_without_a_watch():
+    code, figures = simulate("ref_late", "watch_tied_high", [("watch", "watch_tied_high")])
+    assert code == 0
+    assert figures["low_step_fast_ns"] == pytest.approx(4006, abs=10)
+    assert figures["low_ramp_micro_ns"] == pytest.approx(101227, abs=30)
+    assert figures["low_ns"] == pytest.approx(2 * (4006 + 101227), abs=60)
+
+
+# A comparator that drops its hold while vbn is high, and a bias that raises vbn in one mode only
+@pytest.mark.parametrize("bias, lost, held", [("bias_vbn_fast", "fast", "micro"), ("bias_vbn_micro", "micro", "fast")])
+def test_late_reference_held_in_one_mode(bias, lost, held):
+    code, figures = simulate("ref_late", bias, [("bias", bias), ("comparator", "comparator_watch_vbn")])
+    assert code == 0
+    assert figures[f"low_step_{lost}_ns"] == pytest.approx(4006, abs=10)
+    assert figures[f"low_ramp_{lost}_ns"] == pytest.approx(101227, abs=30)
+    assert figures[f"low_step_{held}_ns"] == 0 and figures[f"low_ramp_{held}_ns"] == 0
+    assert figures["low_ns"] == pytest.approx(4006 + 101227, abs=40)
+
+
+# The ideal divider passes vref to ref through 1 ohm, so ref falls below the held tap
+# 1.075 x 56 / 77 = 0.7818 V 0.23 ns into the fall, while the pin passes 0.627 V only at 2.16 ns.
+# Less the stage lags, the comparator releases reset for 1.7 ns. The trip comes 0.96 ns into the
+# rail edge, plus the stage lags and 5 ns of line.
+def test_reference_drop_on_an_unfiltered_reference():
+    code, figures = simulate("ref_drop")
+    assert code == 0
+    assert figures["trip_fast_ns"] == pytest.approx(6.2, abs=0.2)
+    assert figures["trip_micro_ns"] == pytest.approx(6.2, abs=0.2)
+    assert 1 <= figures["low_fast_ns"] <= 2 and 1 <= figures["low_micro_ns"] <= 2
+    assert figures["low_ns"] == figures["low_fast_ns"] + figures["low_micro_ns"]
+
+
+# Without a watch, reset stays released from 5.0052 us to the end at 12 us.
+def test_reference_drop_without_a_watch():
+    code, figures = simulate("ref_drop", "watch_tied_high", [("watch", "watch_tied_high")])
+    assert code == 0
+    assert figures["low_fast_ns"] == pytest.approx(6995, abs=5)
+    assert figures["low_micro_ns"] == pytest.approx(6995, abs=5)
+    assert figures["low_ns"] == pytest.approx(2 * 6995, abs=10)
+
+
+@pytest.mark.parametrize("bias, lost, held", [("bias_vbn_fast", "fast", "micro"), ("bias_vbn_micro", "micro", "fast")])
+def test_reference_drop_held_in_one_mode(bias, lost, held):
+    code, figures = simulate("ref_drop", bias, [("bias", bias), ("comparator", "comparator_watch_vbn")])
+    assert code == 0
+    assert figures[f"low_{lost}_ns"] == pytest.approx(6995, abs=5)
+    assert 1 <= figures[f"low_{held}_ns"] <= 2
+    assert figures["low_ns"] == figures["low_fast_ns"] + figures["low_micro_ns"]
+
+
+# A level of 0.825 V lies above the 0.80 V reference, so the watch never grants its permit.
+@pytest.mark.parametrize("bench, names", [
+    ("ref_lost", ["low_fast_ns", "low_micro_ns"]),
+    ("ref_watch_level", ["level_fast_v", "level_micro_v"]),
+    ("ref_late", ["low_ns"]),
+    ("ref_drop", ["low_ns", "low_fast_ns"]),
+])
+def test_figures_of_a_watch_that_never_permits_are_not_printed(bench, names):
+    code, figures = simulate(bench, "watch_high_level", [("watch", "watch_high_level")])
+    assert simulated("watch_high_level", bench)
+    assert code != 0
+    assert not set(names) & set(figures)
+
+
+@pytest.mark.parametrize("planted", ["comparator_dead", "comparator_stuck_high"])
+@pytest.mark.parametrize("bench, names", [
+    ("ref_lost", ["low_fast_ns", "low_micro_ns"]),
+    ("ref_watch_level", ["level_fast_v", "level_micro_v"]),
+    ("ref_late", ["low_ns"]),
+    ("ref_drop", ["low_ns"]),
+])
+def test_watch_figures_of_a_detector_that_never_trips_are_not_printed(bench, names, planted):
+    code, figures = simulate(bench, planted, [("comparator", planted)])
+    assert simulated(planted, bench)
+    assert code != 0
+    assert not set(names) & set(figures)
+
+
+@pytest.mark.parametrize("planted", ["watch_garbled", "watch_missing"])
+def test_broken_watch_fails(planted):
+    code, figures = simulate("ref_lost", planted, [("watch", planted)])
+    assert code != 0
+    assert not figures

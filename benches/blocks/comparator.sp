@@ -41,8 +41,8 @@ en_micro inn_micro_source 0 vol='v(cm_micro)-v(diff_micro)/2'
 rp_micro inp_micro_source inp_micro 1k
 rn_micro inn_micro_source inn_micro 1k
 
-x_fast vdd_fast 0 vbp_fast vbn_fast inp_fast inn_fast out_fast comparator
-x_micro vdd_micro 0 vbp_micro vbn_micro inp_micro inn_micro out_micro comparator
+x_fast vdd_fast 0 vbp_fast vbn_fast inp_fast inn_fast vdd_fast out_fast comparator
+x_micro vdd_micro 0 vbp_micro vbn_micro inp_micro inn_micro vdd_micro out_micro comparator
 
 * NEXT INVERTER STAND-IN
 cload_fast out_fast 0 5f

@@ -26,7 +26,7 @@ vstep tap_step tap_level pwl(0 0 {settle} 0 {settle + 1n} -0.089)
 rtap tap_step tap 100
 
 * CORE AND DRIVER
-xcore vdd 0 vbp vbn ref tap out core
+xcore vdd 0 vbp vbn ref tap vdd out core
 xdriver vdd 0 out reset hyst hystb output_driver
 creset reset 0 50f
 

@@ -27,7 +27,7 @@ rhyst_open low hyst_open 300
 rhystb_open high hystb_open 300
 xwtap tap 0 cparasitic c=5f
 xwref ref 0 cparasitic c=5f
-xcore vdd 0 vbp vbn ref tap out core
+xcore vdd 0 vbp vbn ref tap vdd out core
 
 * SWITCH CLOSED
 xclosed rail tap_closed hyst_closed hystb_closed vref ref_closed 0 divider

@@ -1,7 +1,7 @@
 include = "signoff/polder_watch.limits.toml"
 
 [library]
-cells = ["divider", "bias", "preamp_stage1", "preamp_stage2", "preamp_stage3", "preamp_stage4", "comparator", "output_driver"]
+cells = ["divider", "bias", "preamp_stage1", "preamp_stage2", "preamp_stage3", "preamp_stage4", "comparator", "output_driver", "watch"]
 schematic = "tests/cases/ideal/{cell}.spice"
 
 [spice]
@@ -53,3 +53,19 @@ deck = "benches/rising_release.sp"
 [[bench]]
 name = "dip_hold"
 deck = "benches/dip_hold.sp"
+
+[[bench]]
+name = "ref_lost"
+deck = "benches/ref_lost.sp"
+
+[[bench]]
+name = "ref_watch_level"
+deck = "benches/ref_watch_level.sp"
+
+[[bench]]
+name = "ref_late"
+deck = "benches/ref_late.sp"
+
+[[bench]]
+name = "ref_drop"
+deck = "benches/ref_drop.sp"

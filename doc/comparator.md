@@ -1,6 +1,6 @@
 # Comparator
 
-The comparator squares the decision of the preamplifier. Its first stage is a PMOS pair with NMOS diode loads and a weak cross-coupled NMOS pair. A swing clamp keeps the losing load node off vss, a cascoded NMOS copy of one diode sinks the decision node against a PMOS current source, and a small starved inverter gives out. out goes high when inp is above inn. A power-up hold keeps out high until the first stage has headroom.
+The comparator squares the decision of the preamplifier. Its first stage is a PMOS pair with NMOS diode loads and a weak cross-coupled NMOS pair. A swing clamp keeps the losing load node off vss, a cascoded NMOS copy of one diode sinks the decision node against a PMOS current source, and a small starved inverter gives out. out goes high when inp is above inn. A power-up hold keeps out high until the first stage has headroom, and while the reference watch withholds its permit.
 
 ## Ports
 
@@ -11,11 +11,12 @@ The comparator squares the decision of the preamplifier. Its first stage is a PM
 | vbp | input | PMOS unit gate from the bias cell |
 | vbn | input | NMOS unit gate from the bias cell, for the inverter's starving device |
 | inp, inn | input | stage-4 outputs, common mode 0.4 to 0.8 V |
+| watch_ok | input | release permit from the reference watch, rail to rail |
 | out | output | rail-to-rail decision, drives the output driver's first inverter |
 
 ## Circuit
 
-xschem/comparator.py writes the schematic.
+The schematic is xschem/comparator.sch.
 
 | Device | Size | Role |
 |---|---|---|
@@ -30,6 +31,7 @@ xschem/comparator.py writes the schematic.
 | Mready_feed, Mready_pair, Mready_diode | pmos 2u/2u, pmos 2u/2u, nmos 2u/2u | ready branch |
 | Mready, Mready_load | nmos 6u/2u ng=3, pmos 2u/2u | ready sense, three units against one |
 | Mhold | nmos w=1u l=0.6u | holds the decision node low until ready |
+| Mpermit, Mpermit_up | nmos w=2u l=0.6u, pmos w=1u l=0.5u | release permit: in series below Mready, and from vdd to ready_b |
 | M11, M12, Mstarve | pmos 2u/0.5u, nmos 0.5u/0.6u, nmos 2u/2u | output inverter, pull-down starved by one vbn unit |
 
 - At balance each load node carries 10 uA, 6 uA in its diode and 4 uA in its cross device. M8 copies twice the diode, 12 uA, which is what Mpull sources. The cascode holds M8's drain near the diode's own level, so the copy is true in both modes. Without it M8 saw about 2 V of drain and the trip moved by 1.5 to 2.5 mV at the rail, differently in each mode.
@@ -37,7 +39,8 @@ xschem/comparator.py writes the schematic.
 - Rail healthy, load_inn is the losing node, M8 is nearly off and the decision node sits at vdd. The cell then draws its tail, the replica and the ready branch, about 26 uA. After a trip it draws about 40 uA.
 - M12 is starved by one vbn unit, so the inverter draws at most 2 uA (33 nA in micropower mode) with the decision node mid-swing. This makes the release edge slow, 8 to 10 ns in fast mode and about 0.5 us in micropower mode. No row times the release.
 - The ready branch stacks a long PMOS diode on an NMOS unit diode, so it needs more headroom than the first stage. Its sense device is three units against one unit of load, which leaves margin for weak-inversion mismatch in micropower mode. Until the branch runs, ready_b follows vdd and Mhold holds the decision node low, so reset is asserted.
-- Every gate that swings the whole supply (M11, M12, Mhold) uses the rated length.
+- The permit makes ready_b a NAND of the ready sense and watch_ok. Mpermit sits in series below Mready, so with watch_ok low Mready cannot pull ready_b down. Mpermit_up raises ready_b within nanoseconds when watch_ok falls, because Mready_load alone is one unit, 33 nA in micropower mode. Neither device touches the decision node, whose wiring and core_delay are unchanged (8.48 ns at slow_hot extracted, before and after).
+- Every gate that swings the whole supply (M11, M12, Mhold, Mpermit, Mpermit_up) uses the rated length.
 
 ## Offset
 

@@ -34,7 +34,8 @@ Rows are listed from top to bottom. A, B are the two sides of a pair.
 | 4, substrate | level shift M10 in two halves around M11, M12 | sink M8, Mcascode, Mhold |
 | 5, n-well on vdd | | Mready_feed, Mready_pair, Mrep, Mready_load, pull-up Mpull, M11 |
 | 6, substrate | | Mstarve, M12 |
-| 7, substrate | | Mshift, Mreplica, Mready_diode, Mready |
+| 7, substrate | | Mshift, Mreplica, Mready_diode, Mready, Mpermit |
+| 8, n-well on vdd | | Mpermit_up |
 
 - The input pairs are built from two-finger units with the common source outside and the drain in the middle. A pair follows an ABBA pattern in the first half of the row and its mirror with the sides exchanged in the second: ABBAAB in stage 1 (three units a side), ABAB in stage 2 and in the comparator, AB in stages 3 and 4 (one unit a side).
 - Every pattern reads the same mirrored with its sides exchanged, so the two outputs of a stage, and load_inp and load_inn, see mirror-image stubs, equal strap lengths and spines at mirror positions.
@@ -54,9 +55,9 @@ Each area is the bounding box reported by the lvs check as CELL.area_um2.
 | preamp_stage2 | 5024 |
 | preamp_stage3 | 3989 |
 | preamp_stage4 | 3295 |
-| comparator | 5035 |
+| comparator | 5703 |
 
-The widest row (the tail) sets the width of each stage. The comparator is taller than before because it has seven rows.
+The widest row (the tail) sets the width of each stage. The comparator is taller than the stages because it has eight rows. The permit devices of the reference watch added 12.2 um of height (5035 to 5703 um2). Mpermit_up has a short row of its own at the bottom, because a watch_ok gate strap in the row of Mready_load would have made that row taller and lengthened the decision spine that crosses it.
 
 ## Checks
 
@@ -80,7 +81,7 @@ All figures in this section come from the extracted layout, from `signoff run si
 | extracted layout | 7.32 | 6.67 | 8.48 | 8.27 |
 | schematic, attempt 2 | 7.09 | 6.38 | 8.20 | 8.11 |
 
-The row is met at every corner, with 0.02 ns to spare at slow_hot. The ready branch of the comparator, added after attempt 2 (a PMOS unit, a long PMOS diode, an NMOS diode and three sense units), took 0.05 ns of the 0.07 ns that attempt 2 left. The schematic row is `signoff sim` of the same bench on the schematics of the five cells at attempt 2, with the configuration's layout key emptied. Wiring capacitance in the extracted netlists (CELL.wiring_fF of the pex check) is 149, 118, 102 and 85 fF for stages 1 to 4 and 155 fF for the comparator. Each stage 1 output carries 17 to 18 fF of wiring and coupling, the comparator's load_inp and load_inn 11 and 15 fF, and its decision node 8 fF.
+The row is met at every corner, with 0.02 ns to spare at slow_hot. The extracted figures are those of the comparator with its permit devices; without them they were the same to 0.1 ps, and the decision node's extracted capacitance is 8.22 fF in both. The ready branch of the comparator, added after attempt 2 (a PMOS unit, a long PMOS diode, an NMOS diode and three sense units), took 0.05 ns of the 0.07 ns that attempt 2 left. The schematic row is `signoff sim` of the same bench on the schematics of the five cells at attempt 2, with the configuration's layout key emptied. Wiring capacitance in the extracted netlists (CELL.wiring_fF of the pex check) is 149, 118, 102 and 85 fF for stages 1 to 4 and 182 fF for the comparator (155 fF before the permit devices, most of the difference between vdd and vss). Each stage 1 output carries 17 to 18 fF of wiring and coupling, the comparator's load_inp and load_inn 11 and 15 fF, and its decision node 8 fF.
 
 The decision node dominates the delay. Deleting the extracted wiring capacitors of one net at a time from the slow_hot deck moved the delay by about 0.1 ns per fF on decision, and by far less on the load nodes and on the stage outputs.
 
