@@ -72,15 +72,21 @@ if tripped_fast and tripped_micro
 end
 
 * WATCH RESPONSE ON A HEALTHY RAIL
-* Printed only for a detector whose reset was released before the reference fell.
-foreach mode fast micro
-  meas tran released_$mode find v(reset_healthy_$mode) at=4.9u
-  let released = released_$mode
-  if released lt $half
-    meas tran assert_$mode trig v(vref_source) val=0.4 fall=1 targ v(reset_healthy_$mode) val=$half rise=1
-    let assert_ns = assert_$mode * 1e9
-    echo "assert_{$mode}_ns = $&assert_ns"
-  end
+* Timed from the reference source crossing 0.4 V at 5.005 us. Printed only for a detector whose reset
+* was released before the reference fell and rose after it, so that no measure here can fail.
+meas tran released_fast find v(reset_healthy_fast) at=4.9u
+meas tran released_micro find v(reset_healthy_micro) at=4.9u
+meas tran top_fast max v(reset_healthy_fast) from=5u to=12u
+meas tran top_micro max v(reset_healthy_micro) from=5u to=12u
+if released_fast lt $half and top_fast gt $half
+  meas tran assert_fast when v(reset_healthy_fast)=$half rise=1 from=5u
+  let assert_fast_ns = (assert_fast - 5.005u) * 1e9
+  echo "assert_fast_ns = $&assert_fast_ns"
+end
+if released_micro lt $half and top_micro gt $half
+  meas tran assert_micro when v(reset_healthy_micro)=$half rise=1 from=5u
+  let assert_micro_ns = (assert_micro - 5.005u) * 1e9
+  echo "assert_micro_ns = $&assert_micro_ns"
 end
 .endc
 .end

@@ -39,6 +39,20 @@ let points = length(time)
 let step = time[1,points-1] - time[0,points-2]
 let before = time[1,points-1] lt 30u
 
+* RELEASE
+* The watch waits for its slow copy of the reference, 40 us to 110 us after the step. A detector's
+* figures are printed only once it has released reset after the step.
+let release_fast = -1
+let release_micro = -1
+let release_quick_fast = -1
+let release_quick_micro = -1
+meas tran release_fast when v(reset_fast)=$high fall=1 from=30u
+meas tran release_micro when v(reset_micro)=$high fall=1 from=30u
+meas tran release_quick_fast when v(reset_quick_fast)=$high fall=1 from=30u
+meas tran release_quick_micro when v(reset_quick_micro)=$high fall=1 from=30u
+compose releases values release_fast release_micro release_quick_fast release_quick_micro
+
+let index = 0
 foreach detector fast micro quick_fast quick_micro
   let supply = v(x{$detector}.supply)[1,points-1]
   let ramp = time[1,points-1] lt v(x{$detector}.ramp_marker)[0]
@@ -50,18 +64,14 @@ foreach detector fast micro quick_fast quick_micro
   let valid_from_v = vecmax(supply * low * ramp)
   let low_ns = floor(mean(step * (supply gt 1.8) * before * low) * (points - 1) * 1e9 + 0.5)
 
-  * RELEASE
-  * The watch waits for its slow copy of the reference, 40 us to 110 us after the step. A detector's
-  * figures are printed only once it has released reset after the step.
-  let release_$detector = -1
-  meas tran release_$detector when v(reset_$detector)=$high fall=1 from=30u
-  let release = release_$detector
+  let release = releases[index]
   if release gt 30u
     let release_us = (release - 30u) * 1e6
     echo "low_{$detector}_ns = $&low_ns"
     echo "release_{$detector}_us = $&release_us"
     echo "valid_from_{$detector}_v = $&valid_from_v"
   end
+  let index = index + 1
 end
 .endc
 .end

@@ -223,6 +223,9 @@ def test_lost_reference_on_an_ideal_watch():
     assert figures["release_fast_us"] == pytest.approx(25.74, abs=0.02)
     assert figures["release_micro_us"] == pytest.approx(25.74, abs=0.02)
     assert figures["valid_from_fast_v"] < 0.5 and figures["valid_from_micro_v"] < 0.5
+    assert figures["low_quick_fast_ns"] == 0 and figures["low_quick_micro_ns"] == 0
+    assert figures["release_quick_fast_us"] == pytest.approx(25.74, abs=0.02)
+    assert figures["release_quick_micro_us"] == pytest.approx(25.74, abs=0.02)
 
 
 # Without the slow copy the permit comes as the pin passes 0.627 V, 0.78 ns into the 1 ns edge,

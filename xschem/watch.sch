@@ -113,25 +113,25 @@ C {sg13g2_pr/cap_cmim.sym} 2700 100 0 0 {name=CS[3:0] model=cap_cmim w=18.70e-6 
 C {lab_pin.sym} 2700 70 0 0 {name=l59 lab=slow}
 C {lab_pin.sym} 2700 130 0 0 {name=l60 lab=vss}
 T {the reference filter cell, 2.1 pF} 2740 90 0 0 0.2 0.2 {}
-T {settled falls while vref runs more than about 28 mV above slow or 15 mV below it} 2900 -780 0 0 0.2 0.2 {}
+T {settled falls while vref runs more than about 54 mV above slow} 2900 -780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2900 -700 0 0 {name=Mtail_late l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2880 -700 0 0 {name=l61 lab=bias}
 C {lab_pin.sym} 2920 -670 0 1 {name=l62 lab=common_late}
 C {lab_pin.sym} 2920 -730 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 2920 -700 0 1 {name=l64 lab=vdd}
 T {one unit} 2960 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -500 0 0 {name=Mlate_slow l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -500 0 0 {name=Mlate_slow l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 -500 0 0 {name=l65 lab=slow}
 C {lab_pin.sym} 2720 -470 0 1 {name=l66 lab=late_out}
 C {lab_pin.sym} 2720 -530 0 1 {name=l67 lab=common_late}
 C {lab_pin.sym} 2720 -500 0 1 {name=l68 lab=common_late}
-T {pair, well on the common source} 2760 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -500 0 0 {name=Mlate_pin l=4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {small, so its gate kicks slow by only 4 mV on a power-up; well on the common source} 2760 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -500 0 0 {name=Mlate_pin l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3080 -500 0 0 {name=l69 lab=vref}
 C {lab_pin.sym} 3120 -470 0 1 {name=l70 lab=late_mirror}
 C {lab_pin.sym} 3120 -530 0 1 {name=l71 lab=common_late}
 C {lab_pin.sym} 3120 -500 0 1 {name=l72 lab=common_late}
-T {twice Mlate_slow: late_out rises once slow is 28 mV below vref} 3160 -510 0 0 0.2 0.2 {}
+T {four times Mlate_slow: late_out rises once slow is 54 mV below vref} 3160 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -300 0 0 {name=Mlate_mirror l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2680 -300 0 0 {name=l73 lab=late_mirror}
 C {lab_pin.sym} 2720 -330 0 1 {name=l74 lab=late_out}
@@ -144,88 +144,56 @@ C {lab_pin.sym} 3120 -330 0 1 {name=l78 lab=late_mirror}
 C {lab_pin.sym} 3120 -270 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 3120 -300 0 1 {name=l80 lab=vss}
 T {mirror diode} 3160 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3300 -300 0 0 {name=Clate model=cap_cmim w=4.00e-6 l=4.00e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3300 -330 0 0 {name=l81 lab=late_mirror}
+C {lab_pin.sym} 3300 -270 0 0 {name=l82 lab=vdd}
+T {starts the mirror near its level on a power-up, so late_out stays low} 3340 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3300 -100 0 0 {name=Mlate_sense l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3280 -100 0 0 {name=l81 lab=late_out}
-C {lab_pin.sym} 3320 -130 0 1 {name=l82 lab=settled}
-C {lab_pin.sym} 3320 -70 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 3320 -100 0 1 {name=l84 lab=vss}
+C {lab_pin.sym} 3280 -100 0 0 {name=l83 lab=late_out}
+C {lab_pin.sym} 3320 -130 0 1 {name=l84 lab=settled}
+C {lab_pin.sym} 3320 -70 0 1 {name=l85 lab=vss}
+C {lab_pin.sym} 3320 -100 0 1 {name=l86 lab=vss}
 T {beats the unit from 0.6 V of late_out} 3360 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3700 -700 0 0 {name=Mtail_fall l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3680 -700 0 0 {name=l85 lab=bias}
-C {lab_pin.sym} 3720 -670 0 1 {name=l86 lab=common_fall}
-C {lab_pin.sym} 3720 -730 0 1 {name=l87 lab=vdd}
-C {lab_pin.sym} 3720 -700 0 1 {name=l88 lab=vdd}
-T {one unit} 3760 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -500 0 0 {name=Mfall_pin l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3480 -500 0 0 {name=l89 lab=vref}
-C {lab_pin.sym} 3520 -470 0 1 {name=l90 lab=fall_out}
-C {lab_pin.sym} 3520 -530 0 1 {name=l91 lab=common_fall}
-C {lab_pin.sym} 3520 -500 0 1 {name=l92 lab=common_fall}
-T {pair, well on the common source} 3560 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3900 -500 0 0 {name=Mfall_slow l=4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3880 -500 0 0 {name=l93 lab=slow}
-C {lab_pin.sym} 3920 -470 0 1 {name=l94 lab=fall_mirror}
-C {lab_pin.sym} 3920 -530 0 1 {name=l95 lab=common_fall}
-C {lab_pin.sym} 3920 -500 0 1 {name=l96 lab=common_fall}
-T {1.5 times Mfall_pin: fall_out rises once vref is 15 mV below slow} 3960 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3500 -300 0 0 {name=Mfall_mirror l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3480 -300 0 0 {name=l97 lab=fall_mirror}
-C {lab_pin.sym} 3520 -330 0 1 {name=l98 lab=fall_out}
-C {lab_pin.sym} 3520 -270 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 3520 -300 0 1 {name=l100 lab=vss}
-T {mirror, 32 um2 for matching} 3560 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3900 -300 0 0 {name=Mfall_diode l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3880 -300 0 0 {name=l101 lab=fall_mirror}
-C {lab_pin.sym} 3920 -330 0 1 {name=l102 lab=fall_mirror}
-C {lab_pin.sym} 3920 -270 0 1 {name=l103 lab=vss}
-C {lab_pin.sym} 3920 -300 0 1 {name=l104 lab=vss}
-T {mirror diode} 3960 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4100 -100 0 0 {name=Mfall_sense l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4080 -100 0 0 {name=l105 lab=fall_out}
-C {lab_pin.sym} 4120 -130 0 1 {name=l106 lab=settled}
-C {lab_pin.sym} 4120 -70 0 1 {name=l107 lab=vss}
-C {lab_pin.sym} 4120 -100 0 1 {name=l108 lab=vss}
-T {beats the unit from 0.6 V of fall_out} 4160 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3300 100 0 0 {name=Msettled_load l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3280 100 0 0 {name=l109 lab=bias}
-C {lab_pin.sym} 3320 130 0 1 {name=l110 lab=settled}
-C {lab_pin.sym} 3320 70 0 1 {name=l111 lab=vdd}
-C {lab_pin.sym} 3320 100 0 1 {name=l112 lab=vdd}
-T {one unit, no current while vref and slow agree} 3360 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3700 -600 0 0 {name=Msettled_load l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3680 -600 0 0 {name=l87 lab=bias}
+C {lab_pin.sym} 3720 -570 0 1 {name=l88 lab=settled}
+C {lab_pin.sym} 3720 -630 0 1 {name=l89 lab=vdd}
+C {lab_pin.sym} 3720 -600 0 1 {name=l90 lab=vdd}
+T {one unit, no current while vref and slow agree} 3760 -610 0 0 0.2 0.2 {}
 T {PERMIT} 4600 -820 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4600 -600 0 0 {name=Mnand_pin l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4580 -600 0 0 {name=l113 lab=pin_ok}
-C {lab_pin.sym} 4620 -570 0 1 {name=l114 lab=hold}
-C {lab_pin.sym} 4620 -630 0 1 {name=l115 lab=vdd}
-C {lab_pin.sym} 4620 -600 0 1 {name=l116 lab=vdd}
+C {lab_pin.sym} 4580 -600 0 0 {name=l91 lab=pin_ok}
+C {lab_pin.sym} 4620 -570 0 1 {name=l92 lab=hold}
+C {lab_pin.sym} 4620 -630 0 1 {name=l93 lab=vdd}
+C {lab_pin.sym} 4620 -600 0 1 {name=l94 lab=vdd}
 T {NAND, rated L} 4660 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5000 -600 0 0 {name=Mnand_settled l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4980 -600 0 0 {name=l117 lab=settled}
-C {lab_pin.sym} 5020 -570 0 1 {name=l118 lab=hold}
-C {lab_pin.sym} 5020 -630 0 1 {name=l119 lab=vdd}
-C {lab_pin.sym} 5020 -600 0 1 {name=l120 lab=vdd}
+C {lab_pin.sym} 4980 -600 0 0 {name=l95 lab=settled}
+C {lab_pin.sym} 5020 -570 0 1 {name=l96 lab=hold}
+C {lab_pin.sym} 5020 -630 0 1 {name=l97 lab=vdd}
+C {lab_pin.sym} 5020 -600 0 1 {name=l98 lab=vdd}
 T {NAND, rated L} 5060 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4600 -400 0 0 {name=Mnand_pin_down l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4580 -400 0 0 {name=l121 lab=pin_ok}
-C {lab_pin.sym} 4620 -430 0 1 {name=l122 lab=hold}
-C {lab_pin.sym} 4620 -370 0 1 {name=l123 lab=nand}
-C {lab_pin.sym} 4620 -400 0 1 {name=l124 lab=vss}
+C {lab_pin.sym} 4580 -400 0 0 {name=l99 lab=pin_ok}
+C {lab_pin.sym} 4620 -430 0 1 {name=l100 lab=hold}
+C {lab_pin.sym} 4620 -370 0 1 {name=l101 lab=nand}
+C {lab_pin.sym} 4620 -400 0 1 {name=l102 lab=vss}
 T {NAND, rated L} 4660 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4600 -200 0 0 {name=Mnand_settled_down l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4580 -200 0 0 {name=l125 lab=settled}
-C {lab_pin.sym} 4620 -230 0 1 {name=l126 lab=nand}
-C {lab_pin.sym} 4620 -170 0 1 {name=l127 lab=vss}
-C {lab_pin.sym} 4620 -200 0 1 {name=l128 lab=vss}
+C {lab_pin.sym} 4580 -200 0 0 {name=l103 lab=settled}
+C {lab_pin.sym} 4620 -230 0 1 {name=l104 lab=nand}
+C {lab_pin.sym} 4620 -170 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} 4620 -200 0 1 {name=l106 lab=vss}
 T {NAND, rated L} 4660 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5400 -600 0 0 {name=Mok_up l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5380 -600 0 0 {name=l129 lab=hold}
-C {lab_pin.sym} 5420 -570 0 1 {name=l130 lab=watch_ok}
-C {lab_pin.sym} 5420 -630 0 1 {name=l131 lab=vdd}
-C {lab_pin.sym} 5420 -600 0 1 {name=l132 lab=vdd}
+C {lab_pin.sym} 5380 -600 0 0 {name=l107 lab=hold}
+C {lab_pin.sym} 5420 -570 0 1 {name=l108 lab=watch_ok}
+C {lab_pin.sym} 5420 -630 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 5420 -600 0 1 {name=l110 lab=vdd}
 T {inverter to watch_ok, rated L} 5460 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5400 -400 0 0 {name=Mok_down l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5380 -400 0 0 {name=l133 lab=hold}
-C {lab_pin.sym} 5420 -430 0 1 {name=l134 lab=watch_ok}
-C {lab_pin.sym} 5420 -370 0 1 {name=l135 lab=vss}
-C {lab_pin.sym} 5420 -400 0 1 {name=l136 lab=vss}
+C {lab_pin.sym} 5380 -400 0 0 {name=l111 lab=hold}
+C {lab_pin.sym} 5420 -430 0 1 {name=l112 lab=watch_ok}
+C {lab_pin.sym} 5420 -370 0 1 {name=l113 lab=vss}
+C {lab_pin.sym} 5420 -400 0 1 {name=l114 lab=vss}
 T {inverter to watch_ok, rated L} 5460 -410 0 0 0.2 0.2 {}

@@ -21,7 +21,8 @@ cok_dc ok_dc 0 10f
 * TRANSIENT COPIES
 * lost: vref falls to 0 V in 10 ns at 20 us. late: vref steps from 0 V to 0.8 V at 5 us, and a copy of
 * the reference filter (16 units, 2.1 pF and the stage 1 gates) shows how far ref has settled.
-* outage: vref falls to 0 V for 200 ns at 60 us. powerup: vdd from 0 V in 1 us, with vref present and absent.
+* outage: vref falls to 0 V for 200 ns at 60 us. powerup: vdd from 0 V in 1 us, with vref present and absent;
+* with vref present the permit must come and then hold.
 vdd vdd 0 {vdd}
 vref_lost vref_lost_source 0 pwl(0 0.8 20u 0.8 20.01u 0)
 rref_lost vref_lost_source vref_lost 1k
@@ -78,6 +79,7 @@ meas tran outage_permit when v(ok_outage)=$half rise=1 from=60u
 meas tran outage_slow min v(xoutage.slow) from=60u to=61u
 let outage_us = (outage_permit - 60.2u) * 1e6
 meas tran power_up_permit when v(ok_up)=$half rise=1
+meas tran power_up_lowest_v min v(ok_up) from=2u to=200u
 let power_up_us = power_up_permit * 1e6
 meas tran absent_peak_v max v(ok_none) from=0.2u to=200u
 echo "lost_ns = $&lost_ns"

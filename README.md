@@ -2,14 +2,15 @@
 
 polder-watch is a brown-out detector hard IP for IHP SG13G2. It watches the 1.2 V digital rail of a radio transceiver from the always-on 3.3 V supply and asserts reset when the rail falls through 1.08 V. It is built from sg13_hv devices only, so it keeps working while the rail collapses. The fast pin selects a 10 ns fast mode for transmit bursts or a micropower mode under 4 uA for sleep.
 
-A compensated rhigh divider scales the rail onto a tap. Four limiting preamplifier stages, each with a gain near sqrt(e), compare the tap with the 0.80 V reference, a continuous-time comparator with a swing clamp and a cascoded current-source output squares the decision, and an inverter chain drives reset. The comparator holds reset asserted during power-up until its first stage has headroom. Reset also shorts the bottom segment of the divider together with its capacitor, which sets 20 mV of hysteresis within nanoseconds, and switches a small load onto the tap that stands in for stage 1's bootstrapped gate while the rail rises. The reference passes through a filter with the tap's own source impedance, so that stage 1 kicks both inputs alike when the tail currents change. The preamplifier stages and the comparator are drawn in Magic and signed off extracted.
+A compensated rhigh divider scales the rail onto a tap. Four limiting preamplifier stages, each with a gain near sqrt(e), compare the tap with the 0.80 V reference, a continuous-time comparator with a swing clamp and a cascoded current-source output squares the decision, and an inverter chain drives reset. The comparator holds reset asserted during power-up until its first stage has headroom. Reset also shorts the bottom segment of the divider together with its capacitor, which sets 20 mV of hysteresis within nanoseconds, and switches a small load onto the tap that stands in for stage 1's bootstrapped gate while the rail rises. The reference passes through a filter with the tap's own source impedance, so that stage 1 kicks both inputs alike when the tail currents change. A reference watch holds reset asserted while the vref pin is below 0.19 vdd, and until the reference has stopped moving after it arrives, rises or falls. It does this through a permit in the comparator's power-up hold, so a missing, late or lost reference can no longer make a low rail read healthy. The preamplifier stages and the comparator are drawn in Magic and signed off extracted.
 
 ```
  rail ──┬─[Rt 21u]──┬─[Rb 56u]──┬─[Rh 4u]──┬── vss      fast ──► bias ◄── iref (1 uA)
         └──[Ct]─────┼──[Cb]─────┼──[Ch]────┤                       │ vbp (tails), vbn (bleeds)
                    tap          h──switch──┘◄─ hyst ◄─┐             ▼
                     └──► preamp: 4 stages ──► comparator ──► output driver ──► reset
- vref ──[16 units, 2.1 pF]── ref ──►                              └──► hyst, hystb (release kick)
+ vref ─┬─[16 units, 2.1 pF]── ref ──►             ▲ watch_ok └──► hyst, hystb (release kick)
+       └──► reference watch ──────────────────────┘
 ```
 
 ## Results
@@ -82,18 +83,20 @@ The project needs `signoff`, the sign-off command installed on this machine, bes
 | vdd | supply | 3.0 to 3.6 V | always-on detector supply |
 | vss | ground | 0 V | ground of the detector and of the watched rail |
 | rail | input | 0 to 1.32 V | watched rail |
-| vref | input | 0.80 V through 1 kOhm | reference |
+| vref | input | 0.80 V through 1 kOhm | reference, watched: reset is held while it is missing, low or moving |
 | iref | input | 1 uA into the pin | bias reference current |
 | fast | input | vdd CMOS | high for fast mode, low for micropower mode |
 | reset | output | vdd CMOS, 50 fF | high while the rail is below threshold |
 
 The fast pin must be raised at least 2 us before the first droop that fast mode must catch, so that the tails and bleeds settle. The function bench checks a dip to 1.063 V 2 us after fast rises. After a change to micropower mode the bias takes up to about 6.5 us to settle.
 
+The reference must be present and settled before reset can release. When vref arrives after vdd, or returns after an outage of any length, reset is held until the watch's slow copy has caught up with it, 38 to 111 us after the reference settles. A vdd power-up with the reference already present is not delayed.
+
 ## Files
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf cells (divider, bias, preamp_stage1 to 4, comparator, output_driver); divider.py, preamp_stages.py and comparator.py write their schematics |
+| xschem | leaf cells (divider, bias, preamp_stage1 to 4, comparator, output_driver, watch); divider.py and preamp_stages.py write their regular schematics |
 | spice | preamp, core and polder_watch, hand-written |
 | benches | the sign-off benches, plain ngspice decks; benches/blocks holds the block testbenches and benches/model the model's block runs |
 | model | the Python model (detector.py), its parameter extraction (extract.py), the model bench (bench.py) and the records (records.py) |
@@ -101,4 +104,4 @@ The fast pin must be raised at least 2 us before the first droop that fast mode 
 | scripts | the block testbench runner, the crossings run, our own layout rule counts, the transistor runs for the datasheet and its plots |
 | signoff | the configurations of the detector (polder_watch.toml) and of the drawn core (core.toml), our copies of the locked limits, and the pending list |
 | tests | tests of the bench measurements on ideal stand-in cells, of the model and the plot script on known answers and garbled inputs, and of the rule script on small layouts, with their cases in tests/cases and the layout fault in tests/faults |
-| doc | the datasheet (datasheet.md) and its curves (doc/datasheet), block notes, the model notes, layout notes with pictures, margin and crossings notes, the design review table and notes on design failures |
+| doc | the datasheet (datasheet.md) and its curves (doc/datasheet), block notes (the watch in watch.md), the model notes, layout notes with pictures, margin and crossings notes, the design review table and notes on design failures |

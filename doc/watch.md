@@ -1,6 +1,6 @@
 # Reference watch
 
-The watch gives the comparator a release permit, watch_ok. It is high only while the vref pin is above a fixed fraction of vdd and agrees with a slow copy of the reference filter, that is while the reference is present and no longer moving. While watch_ok is low the comparator's power-up hold keeps reset asserted, so a reference that is missing, low or late can no longer make a low rail read healthy.
+The watch gives the comparator a release permit, watch_ok. It is high only while the vref pin is above a fixed fraction of vdd and a slow copy of the reference filter has caught up with it, that is while the reference is present and no longer rising. While watch_ok is low the comparator's power-up hold keeps reset asserted, so a reference that is missing, low or late can no longer make a low rail read healthy.
 
 The watch has a fixed bias of its own in both modes, so it draws the same current in each.
 
@@ -19,7 +19,7 @@ The watch has a fixed bias of its own in both modes, so it draws the same curren
 The watch level is the node level of an rhigh string across vdd, 162 units above and 38 below, so k = 0.19 and the level sits 0.57 to 0.68 V over the supply range, 120 mV or more below the reference.
 
 - Pin sense. Mpin is a common-gate NMOS with its source on the vref pin and its gate on level_gate, which a replica diode (Mreplica, 3 nA) holds one V_GS above level. It works against one PMOS unit into pin_ok. While the pin is healthy Mpin is off and pin_ok sits at vdd with no current. When the pin falls below the level, the reference source itself drives Mpin's source, so pin_ok is pulled down with microamperes rather than a tail current. The watch asserts 5 to 6 ns after a lost pin.
-- Window. 80 rhigh units and 2.1 pF (the reference filter's cmim cell) copy the reference filter about five times slower, into the node slow. Two micropower comparators, each a PMOS pair with an NMOS mirror and one unit of tail, pull settled down while vref runs more than about 28 mV above slow (Mlate_pin is twice Mlate_slow) or more than about 15 mV below it (Mfall_slow is 1.5 times Mfall_pin). The offsets are set by the width ratios (n V_T ln 2 and n V_T ln 1.5 in weak inversion), so they are proportional to absolute temperature. A window closed by a pair's random offset would hold reset for good. The ref_watch_level rows would then find no level, so their 30 mismatch samples at each corner also check that no sample's window is closed. After a late reference step the permit comes once slow is within 28 mV of vref, 3.4 of its time constants later, when ref is within 5 uV of its final value.
+- Window. 80 rhigh units and 2.1 pF (the reference filter's cmim cell) copy the reference filter about five times slower, into the node slow. A micropower comparator, a PMOS pair with an NMOS mirror and one unit of tail, pulls settled down while vref runs more than about 54 mV above slow. The offset is set by the width ratio of the pair (Mlate_pin is four times Mlate_slow, n V_T ln 4 in weak inversion), so it is proportional to absolute temperature. It is about ten times the pair's random offset as estimated from the kit's A_VT (about 4.3 mV sigma with the mirror), and a window held closed by mismatch would hold reset for good. The ref_watch_level rows would then find no level, so their 30 mismatch samples at each corner also check that no sample's window is closed. After a late reference step the permit comes once slow is within 54 mV of vref, about 2.7 of its time constants later, when ref is within 20 uV of its final value.
 - Clear. Mpin_clear is a copy of Mpin whose current is mirrored into the node lost. lost drives Mclear, which empties the slow copy, so every outage of the pin restarts the whole delay, however short. lost is held low by a 95 nA iref mirror and rises only while Mpin_clear conducts, which a power-up cannot cause.
 - watch_ok is pin_ok AND settled, a CMOS NAND and inverter at the rated lengths.
 
@@ -35,16 +35,16 @@ The watch level is the node level of an rhigh string across vdd, 162 units above
 | Mpin, Mpin_load | nmos w=12u l=4u ng=3, pmos w=2u l=4u | pin sense |
 | Mpin_clear, Mlost_ref, Mlost_up, Mlost_down, Mclear | nmos 12u/4u ng=3, pmos 2u/4u, pmos 4u/4u, nmos 1u/20u, nmos 1u/0.6u | clear of the slow copy |
 | RS, CS | 80 rhigh units, 4 x 0.52 pF | slow copy |
-| Mtail_late, Mlate_slow, Mlate_pin | pmos 2u/4u, pmos 4u/4u, pmos 8u/4u ng=2 | late comparator pair, wells on the common source |
-| Mtail_fall, Mfall_pin, Mfall_slow | pmos 2u/4u, pmos 4u/4u, pmos 6u/4u | fall comparator pair, wells on the common source |
-| Mlate_mirror, Mlate_diode, Mfall_mirror, Mfall_diode | nmos 4u/8u | comparator mirrors |
-| Mlate_sense, Mfall_sense, Msettled_load | nmos 1u/1u, nmos 1u/1u, pmos 2u/4u | second stage into settled |
+| Mtail_late, Mlate_slow, Mlate_pin | pmos 2u/4u, pmos 2u/2u, pmos 8u/2u ng=2 | window pair, wells on the common source |
+| Mlate_mirror, Mlate_diode, Clate | nmos 4u/8u, cap_cmim 4 x 4 um to vdd | mirror, started near its level on a power-up |
+| Mlate_sense, Msettled_load | nmos 1u/1u, pmos 2u/4u | second stage into settled |
 | NAND, inverter | pmos 1u/0.5u, nmos 1u/0.6u | watch_ok |
 
 - The string's capacitors are in the ratio of its segments (CT/CB = 38/162), so level is 0.19 vdd from the first nanosecond of a power-up. Without them the string's own capacitance to substrate, about 0.66 pF spread along 20 MOhm, held level near 0 V for a microsecond, and with vref at 0 V the main path released reset during a 1 us vdd ramp (see the design failure notes). Supply ripple therefore reaches level at 0.19 of its amplitude, 19 mVpp for 100 mVpp, against at least 120 mV between the level and the reference.
 - The replica's 3 nA flows into the string and lifts the level node by 3 to 7 mV over the corners. Mpin is 12 replica widths at 8 times the replica current, so it trips 3 to 10 mV below the node, and the watch level lands within 8 mV of 0.19 vdd at every corner. In a DC sweep vref and slow are equal, so the window plays no part in the level.
 - The gates of the NAND and inverter, and Mclear, swing the whole supply and use the rated lengths. Mpin and Mpin_clear see up to 3.6 V from drain to source and 1.3 V from gate to source.
-- Only the string, the bias diode, the replica and the two comparator tails draw current while the reference is healthy. pin_ok, settled and lost sit at a rail with their loads off.
+- The window's inputs are small because their gates sit on slow. When vdd comes up, the pair's common node rises about 1.5 V, and its gate-to-well capacitance kicks slow. With 2u/2u on slow the kick is about 4 mV, in the safe direction (slow above vref). A mirror that started from 0 V let late_out glitch while the pair turned on, and Clate starts it near its level instead (see the design failure notes).
+- Only the string, the bias diode, the replica and the window's tail draw current while the reference is healthy. pin_ok, settled and lost sit at a rail with their loads off.
 
 ## Timing
 

@@ -8,6 +8,6 @@ In that cut, lost was pulled up by a PMOS whose gate was pin_ok, against a 1 uA 
 
 ## Fix
 
-- lost is now driven by a copy of the pin sense's own current (Mpin_clear into a PMOS mirror) and held low by an iref mirror otherwise. It rises only while the pin is really below the level, which a power-up cannot cause. In the block testbench lost stays under 10 mV through a 1 us vdd ramp, and a 200 ns outage of the pin still empties the slow copy to 0.3 mV.
+- lost is now driven by a copy of the pin sense's own current (Mpin_clear into a PMOS mirror) and held low by an iref mirror otherwise. It rises only while the pin is really below the level, which a power-up cannot cause. In runs of the cell with a 1 us vdd ramp lost stays under 11 mV at every corner, and in the block testbench a 200 ns outage of the pin still empties the slow copy to under 0.3 mV.
 - The bias branch now carries 47 nA into smaller units (2u/4u), and a 5 x 5 um cmim from the bias node to vss starts it near its level, so the units conduct from the start of the ramp.
 - With the reference present the permit now comes 0.5 us after the start of a 1 us vdd ramp, and the function sequence meets every checkpoint.
