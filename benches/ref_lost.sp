@@ -32,7 +32,10 @@ xquick_micro vdd_quick rail vref_source 0 reset_quick_micro lost_detector ramp_e
 save v(vdd) v(rail) v(vref_source) v(reset_fast) v(reset_micro) v(reset_quick_fast) v(reset_quick_micro)
 + v(xfast.supply) v(xmicro.supply) v(xquick_fast.supply) v(xquick_micro.supply)
 + v(xfast.ramp_marker) v(xmicro.ramp_marker) v(xquick_fast.ramp_marker) v(xquick_micro.ramp_marker)
-tran 5n 160u 0 20n
+* The largest step is 50 ns: between the edges of the sources, which ngspice takes as breakpoints,
+* the detectors sit still. The run ends 110 us after the step, about 20 us after the slowest release
+* (90.2 us, slow_cold, micropower mode).
+tran 10n 140u 0 50n
 let high = v(vdd)[length(v(vdd)) - 1] / 2
 set high = $&high
 let points = length(time)
@@ -40,7 +43,7 @@ let step = time[1,points-1] - time[0,points-2]
 let before = time[1,points-1] lt 30u
 
 * RELEASE
-* The watch waits for its slow copy of the reference, 40 us to 110 us after the step. A detector's
+* The watch waits for its slow copy of the reference, 29 us to 91 us after the step. A detector's
 * figures are printed only once it has released reset after the step.
 let release_fast = -1
 let release_micro = -1

@@ -1,4 +1,4 @@
-* ref_watch_level: reference level at which the watch asserts reset, from a DC sweep of the reference source, both modes
+* ref_watch_level: reference level at which the watch asserts reset, from a DC sweep of the reference source, fast mode
 .include ../spice/polder_watch.spice
 
 * FIXTURE
@@ -6,37 +6,36 @@ vvdd vdd 0 {vdd}
 vrail rail_source 0 1.2
 rrail rail_source rail 2
 vvref vref_source 0 0.8
-rvref_fast vref_source vref_fast 1k
-rvref_micro vref_source vref_micro 1k
-iiref_fast 0 iref_fast 1u
-iiref_micro 0 iref_micro 1u
+rvref vref_source vref 1k
+iiref 0 iref 1u
 rfast vdd fast 100
-rmicro 0 micro 100
-creset_fast reset_fast 0 50f
-creset_micro reset_micro 0 50f
-xfast vdd 0 rail vref_fast iref_fast fast reset_fast polder_watch
-xmicro vdd 0 rail vref_micro iref_micro micro reset_micro polder_watch
+creset reset 0 50f
+xdut vdd 0 rail vref iref fast reset polder_watch
+
+* SOLVER
+* One detector a deck. With both modes in one sweep, 4 to 6 of 30 typical mismatch samples lost
+* Newton convergence at a trip point, and the transient fallback then read the level up to 14 mV
+* low, or failed. Every node gets 1 TOhm to ground (1 pA at 1 V, against the watch's smallest
+* branch current of 3 nA), and reltol is 1e-3, 0.6 mV at the level against a window of 220 mV.
+* In the sign-off run of the extracted core every sweep of both decks then ran to its end, two with
+* gmin stepping at one point, and one start at 0.80 V (micropower mode, slow_cold, sample 10) took
+* the transient fallback; that sample's level equals the fast-mode deck's.
+.options rshunt=1e12 reltol=1e-3
 
 .control
-save v(vdd) v(vref_source) v(reset_fast) v(reset_micro)
+save v(vdd) v(vref_source) v(reset)
 
 * The sweep starts with the reference healthy and reset released, and goes down past the watch level.
 dc vvref 0.8 0.4 -1m
 let half = v(vdd)[0] / 2
 set half = $&half
 
-* LEVELS
+* LEVEL
 let level_fast = -1
-let level_micro = -1
-meas dc level_fast find v(vref_source) when v(reset_fast)=$half rise=1
-meas dc level_micro find v(vref_source) when v(reset_micro)=$half rise=1
+meas dc level_fast find v(vref_source) when v(reset)=$half rise=1
 if level_fast gt 0
   let level_fast_v = level_fast
   echo "level_fast_v = $&level_fast_v"
-end
-if level_micro gt 0
-  let level_micro_v = level_micro
-  echo "level_micro_v = $&level_micro_v"
 end
 .endc
 .end

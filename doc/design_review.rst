@@ -7,7 +7,8 @@ the first cut and from runs outside the project's testbenches. Two fresh reading
 given only the specification and the changed plan, added R16 to R20 and R21 to R23, and a reading of the changed divider, made after it was built,
 added R25 and R26. The plan for the reference watch and the drawn detector was read once more, which gave
 W1 to W4, and a review of the drawn core gave V4. The watch as built departs from that plan, so its
-changed plan went to one more fresh reader, whose cases are W5 to W8. Each case below was fixed in
+changed plan went to one more fresh reader, whose cases are W5 to W8; W9 came from the crossings run
+of the built cell. Each case below was fixed in
 the circuit or the benches, or is carried as an open item. The last column names the run that shows the
 case, and says where that run has not been made yet.
 
@@ -261,7 +262,7 @@ case, and says where that run has not been made yet.
      - high
      - A slow copy of the reference filter (80 units and 2.1 pF, five times slower), driven by vref
        itself, so a power-up with the reference present is not delayed. As built, the permit waits
-       until vref and the copy agree within about 28 mV (W5), 38 to 110 us after a step.
+       until the copy is within about 54 mV of vref (W5), 29 to 90 us after a step.
      - ref_late row (step and 100 us ramp, both modes), every corner
    * - W2
      - The watch had no safe default and lost both races: with vref at 0 V the main path releases at
@@ -295,20 +296,27 @@ case, and says where that run has not been made yet.
        the pin is still ramping. In the reader's approximate deck, with the rail at 1.05 V, a 300 us ramp
        gave the permit for 4.6 us at typical and 23.6 us at slow_hot with ref well below the tap.
      - high
-     - The permit needs vref and its slow copy to agree within about 28 mV, which holds a reference
-       rising faster than about 1.6 mV/us (typical) until it stops. The limit that remains is stated in
-       the datasheet: a 0 to 0.8 V ramp of 1 ms is taken for a settled reference at three corners.
-     - watch_reference block testbench (100 us, 300 us and 1 ms ramps), every corner, not gated
+     - Partly fixed, carried as open. The permit now needs the slow copy within about 54 mV of vref, so
+       a reference that rises faster than about 3 mV/us (typical) or 6 mV/us (fast_hot) is held until
+       it stops. A 0 to 0.8 V ramp of 100 us is held at every corner. A 300 us ramp still gives 9 to
+       11 us of permit with ref below the tap at slow_hot and fast_hot, 54 us at the crossings
+       fast_hot_low and slow_bcs, and a 1 ms ramp is taken for a settled reference at every corner. A tighter window of about 28 mV held the 300 us ramp at every
+       corner but glitched after a vdd power-up (design failure notes). The datasheet states the limit.
+     - watch_reference block testbench (100 us, 300 us and 1 ms ramps), every corner and crossing,
+       not gated
    * - W6
      - A reference lost slowly during a trip moves ref below the tap after an 18 mV drop, 120 to 230 mV
        before the pin reaches the watch level. In the reader's approximate deck a 10 us fall held the
        permit with ref below the tap for 1 to 2.2 us.
      - high
-     - settled also falls while vref runs more than about 15 mV below the slow copy. A 10 us fall is
-       caught at every corner and a 100 us fall at typical and slow_cold. At fast_hot and slow_hot a
-       100 us fall still leaves 1.4 us and 0.28 us, and a 1 ms fall is a slowly sagging reference,
-       which moves the threshold by 1.35 times the sag. Both stand in the datasheet.
-     - watch_reference block testbench (10 us, 100 us and 1 ms falls), every corner, not gated
+     - Not fixed, carried as open. A fall side of the window (vref more than 15 mV below the slow copy)
+       was built and dropped, because the charge that a vdd power-up couples into the slow copy made it
+       withdraw the permit on a healthy rail, in three attempts (design failure notes). A fall is
+       caught when the pin crosses the watch level, and until then it acts as a reference error: 1.3 to
+       2.5 us of permit with ref below the tap for a 10 us fall, 15 to 28 us for a 100 us fall. A loss
+       within 10 ns is caught before ref moves. The datasheet states the limit.
+     - watch_reference block testbench (10 us, 100 us and 1 ms falls), every corner, not gated; ref_drop
+       row for the 10 ns loss
    * - W7
      - A fast vdd power-up with no reference, or with the reference just behind vdd, left the level
        node near 0 V and both senses undecided with their outputs pulled up. The same fault was met
@@ -326,3 +334,14 @@ case, and says where that run has not been made yet.
      - lost is driven by a copy of the pin sense's current and held low otherwise, and the bias starts
        near its level through a capacitor to vss (design failure notes).
      - function rows (power-ups of 1 us), every corner; the watch block testbench (power_up_us)
+   * - W9
+     - Found by the crossings run of the built cell, not by a reader: at fast_wcs (ff, 3.6 V, 105 C,
+       worst-case passives) a 1 us vdd ramp with the reference present drives about 0.5 uA through the
+       capacitor on level_gate into the 3 nA replica, which lifts level_gate 0.3 V above its level. The
+       pin sense and its clear conduct at the end of the ramp, the slow copy is emptied, and the permit
+       comes back 54.5 us later.
+     - medium
+     - Not fixed, carried as open. A clear at one twelfth of the pin sense's width removed it, but lets a
+       short dip of the pin below the level skip the slow copy's delay, so it was not adopted (design
+       failure notes). The hold is on the safe side, and the datasheet states it.
+     - watch block testbench at fast_wcs (power_up_lowest_v), `make crossings`, not gated

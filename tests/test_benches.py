@@ -246,11 +246,11 @@ def test_lost_reference_without_a_watch():
     assert figures["low_micro_ns"] == pytest.approx(19091, abs=25)
 
 
-def test_watch_level_of_an_ideal_watch():
-    code, figures = simulate("ref_watch_level")
+@pytest.mark.parametrize("bench, name", [("ref_watch_level", "level_fast_v"), ("ref_watch_level_micro", "level_micro_v")])
+def test_watch_level_of_an_ideal_watch(bench, name):
+    code, figures = simulate(bench)
     assert code == 0
-    assert figures["level_fast_v"] == pytest.approx(0.19 * 3.3, abs=1e-3)
-    assert figures["level_micro_v"] == pytest.approx(0.19 * 3.3, abs=1e-3)
+    assert figures[name] == pytest.approx(0.19 * 3.3, abs=1e-3)
 
 
 def test_late_reference_on_an_ideal_watch():
@@ -326,7 +326,8 @@ def test_reference_drop_held_in_one_mode(bias, lost, held):
 # A level of 0.825 V lies above the 0.80 V reference, so the watch never grants its permit.
 @pytest.mark.parametrize("bench, names", [
     ("ref_lost", ["low_fast_ns", "low_micro_ns"]),
-    ("ref_watch_level", ["level_fast_v", "level_micro_v"]),
+    ("ref_watch_level", ["level_fast_v"]),
+    ("ref_watch_level_micro", ["level_micro_v"]),
     ("ref_late", ["low_ns"]),
     ("ref_drop", ["low_ns", "low_fast_ns"]),
 ])
@@ -340,7 +341,8 @@ def test_figures_of_a_watch_that_never_permits_are_not_printed(bench, names):
 @pytest.mark.parametrize("planted", ["comparator_dead", "comparator_stuck_high"])
 @pytest.mark.parametrize("bench, names", [
     ("ref_lost", ["low_fast_ns", "low_micro_ns"]),
-    ("ref_watch_level", ["level_fast_v", "level_micro_v"]),
+    ("ref_watch_level", ["level_fast_v"]),
+    ("ref_watch_level_micro", ["level_micro_v"]),
     ("ref_late", ["low_ns"]),
     ("ref_drop", ["low_ns"]),
 ])

@@ -63,6 +63,10 @@ name = "ref_watch_level"
 deck = "benches/ref_watch_level.sp"
 
 [[bench]]
+name = "ref_watch_level_micro"
+deck = "benches/ref_watch_level_micro.sp"
+
+[[bench]]
 name = "ref_late"
 deck = "benches/ref_late.sp"
 

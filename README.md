@@ -2,7 +2,7 @@
 
 polder-watch is a brown-out detector hard IP for IHP SG13G2. It watches the 1.2 V digital rail of a radio transceiver from the always-on 3.3 V supply and asserts reset when the rail falls through 1.08 V. It is built from sg13_hv devices only, so it keeps working while the rail collapses. The fast pin selects a 10 ns fast mode for transmit bursts or a micropower mode under 4 uA for sleep.
 
-A compensated rhigh divider scales the rail onto a tap. Four limiting preamplifier stages, each with a gain near sqrt(e), compare the tap with the 0.80 V reference, a continuous-time comparator with a swing clamp and a cascoded current-source output squares the decision, and an inverter chain drives reset. The comparator holds reset asserted during power-up until its first stage has headroom. Reset also shorts the bottom segment of the divider together with its capacitor, which sets 20 mV of hysteresis within nanoseconds, and switches a small load onto the tap that stands in for stage 1's bootstrapped gate while the rail rises. The reference passes through a filter with the tap's own source impedance, so that stage 1 kicks both inputs alike when the tail currents change. A reference watch holds reset asserted while the vref pin is below 0.19 vdd, and until the reference has stopped moving after it arrives, rises or falls. It does this through a permit in the comparator's power-up hold, so a missing, late or lost reference can no longer make a low rail read healthy. The preamplifier stages and the comparator are drawn in Magic and signed off extracted.
+A compensated rhigh divider scales the rail onto a tap. Four limiting preamplifier stages, each with a gain near sqrt(e), compare the tap with the 0.80 V reference, a continuous-time comparator with a swing clamp and a cascoded current-source output squares the decision, and an inverter chain drives reset. The comparator holds reset asserted during power-up until its first stage has headroom. Reset also shorts the bottom segment of the divider together with its capacitor, which sets 20 mV of hysteresis within nanoseconds, and switches a small load onto the tap that stands in for stage 1's bootstrapped gate while the rail rises. The reference passes through a filter with the tap's own source impedance, so that stage 1 kicks both inputs alike when the tail currents change. A reference watch holds reset asserted while the vref pin is below 0.19 vdd, and after the reference arrives or returns until a slow copy of the reference filter has caught up with it. It does this through a permit in the comparator's power-up hold, so a missing, late or lost reference can no longer make a low rail read healthy. A reference that sags slowly is not seen until it crosses 0.19 vdd (datasheet). The preamplifier stages and the comparator are drawn in Magic and signed off extracted.
 
 ```
  rail ──┬─[Rt 21u]──┬─[Rb 56u]──┬─[Rh 4u]──┬── vss      fast ──► bias ◄── iref (1 uA)
@@ -15,18 +15,18 @@ A compensated rhigh divider scales the rail onto a tap. Four limiting preamplifi
 
 ## Results
 
-The figures below come from `signoff run signoff/polder_watch.toml` (report in build/signoff/polder_watch/report.json) at the corners typical, slow_cold, slow_hot and fast_hot. In that run the preamplifier stages and the comparator are their extracted layouts (Magic, capacitance only), and the divider, bias cell and output driver are schematics with estimated wire loads. The schematic column is `signoff sim` of the same benches with `--schematic`. The drawn core's own rows are in signoff/core.toml and the layout notes. The model rows compare the Python model (doc/model.md) with the whole detector's DC sweeps at each corner. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+The figures below come from `signoff run signoff/polder_watch.toml` (report in build/signoff/polder_watch/report.json) at the corners typical, slow_cold, slow_hot and fast_hot. In that run the preamplifier stages and the comparator are their extracted layouts (Magic, capacitance only), and the divider, bias cell, output driver and reference watch are schematics with estimated wire loads. The schematic column is `signoff sim` of the same benches with `--schematic`. It was made before the reference watch was added and not made again, but for the supply currents, the function rows and the watch's rows ref_lost, ref_late and ref_drop, which were run again on the schematics with the watch at the four corners. With the watch, the extracted run's thresholds, hysteresis and response times are the same as before it to the digits shown; the mismatch band moved because the watch's devices change the draw. The drawn core's own rows are in signoff/core.toml and the layout notes. The model rows compare the Python model (doc/model.md) with the whole detector's DC sweeps at each corner. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 | Row | Limit | Extracted core | Schematic | Status |
 |---|---|---|---|---|
 | falling_fast, falling_micro | 1.065 to 1.095 V | 1.0797 to 1.0801 V | 1.0797 to 1.0801 V | met |
-| falling_fast_mismatch, falling_micro_mismatch | mean ±3 sigma within 1.065 to 1.095 V, 30 samples | 1.0711 to 1.0904 V | 1.0673 to 1.0930 V | met |
+| falling_fast_mismatch, falling_micro_mismatch | mean ±3 sigma within 1.065 to 1.095 V, 30 samples | 1.0711 to 1.0886 V | 1.0673 to 1.0930 V, before the watch | met |
 | hysteresis_fast, hysteresis_micro | 12 to 28 mV | 19.8 to 20.0 mV | 19.8 to 20.0 mV | met |
 | response_fast | at most 10 ns | 6.81 to 8.68 ns, worst at slow_hot | 6.53 to 8.42 ns | met |
 | response_fast_stretch | at most 5 ns | 8.68 ns | 8.42 ns | stretch, missed |
 | response_micro | at most 1000 ns | 144 to 184 ns | 124 to 172 ns | met |
-| current_fast | at most 200 uA, typical | 192.8 uA | 192.8 uA | met |
-| current_micro | at most 4 uA, typical | 3.32 uA | 3.32 uA | met |
+| current_fast | at most 200 uA, typical | 193.0 uA | 193.0 uA | met |
+| current_micro | at most 4 uA, typical | 3.56 uA | 3.56 uA | met |
 | divider_current | at most 0.3 uA | 0.102 to 0.237 uA | 0.102 to 0.237 uA | met |
 | ripple_shift | under 10 mV | 0.007 to 0.24 mV | 0.07 to 0.18 mV | met |
 | ripple_hold | reset peak at most 1.65 V | 1.4 to 2.1 mV | 1.4 to 2.1 mV | met |
@@ -46,10 +46,18 @@ Rows of our own, in the same runs:
 | collapse_fast_slow, collapse_fast_quick, collapse_micro_slow, collapse_micro_quick | reset low for 0 ns after its trip while the rail falls to 0 V in 1 us or 10 ns and stays there | 0 ns | 0 ns at typical | met |
 | iref_open_fast, iref_open_micro | reset low for 0 ns above 1.8 V of vdd with iref open | 0 ns | not run | met |
 | model_delay | model within 10% of response_fast, typical | 6.05% | 4.43% | met |
+| ref_lost_fast, ref_lost_micro | reset low for 0 ns once vdd is above 1.8 V, with vref at 0 V through a 20 us vdd ramp and a rail dip to 1.03 V, printed only once reset releases after vref steps to 0.80 V | 0 ns; release 29.1 to 90.2 us after the step | 0 ns; release 29.1 to 89.1 us | met |
+| ref_lost_quick_fast, ref_lost_quick_micro | the same with a 1 us vdd ramp | 0 ns | 0 ns | met |
+| ref_watch_level, ref_watch_level_micro | vref level at which reset asserts, DC sweep down from 0.80 V, rail 1.2 V: mean ±3 sigma within 0.50 to 0.72 V, 30 samples | 0.556 V (slow_hot) to 0.685 V (fast_hot) | not run | met |
+| ref_watch_level_nominal, ref_watch_level_micro_nominal | the same without mismatch, 0.50 to 0.72 V | 0.5635 to 0.6755 V | not run | met |
+| ref_late | reset low for 0 ns, rail at 1.05 V, vref arriving late as a step or a 100 us ramp, both modes | 0 ns | 0 ns | met |
+| ref_drop | reset low for 0 ns after a trip at 1.075 V while vref falls to 0 V in 10 ns, both modes | 0 ns | 0 ns | met |
 
 `signoff run signoff/core.toml` ends with SIGNOFF PASS: zero DRC errors and an LVS match on all five drawn cells, zero counts of our own LU.b and wide-line spacing script on each, the layout fault caught, and core_delay (preamplifier and comparator alone, at most 8.5 ns) at 6.67 to 8.48 ns on the extracted layout.
 
 - The function bench prints the largest gate voltage, for the record: 3.63 V at fast_hot, 0.33 V above the PDK's 3.3 V gate rating (design review R10).
+- The two watch-level decks give the same level in every sample of either mode, because the watch is the same hardware in both. One of their 248 sweeps (micropower mode, slow_cold, sample 10) started at 0.80 V through ngspice's transient fallback, which the run prints as a note; its level equals the fast-mode deck's (design failure notes).
+- The reference watch adds 0.24 uA in each mode at typical: current_fast went from 192.8 to 193.0 uA and current_micro from 3.32 to 3.56 uA. core_delay went from 8.48210 to 8.48217 ns at slow_hot with the permit switch in the comparator.
 - Below the bias start-up no circuit can drive reset. The power_up bench prints the highest vdd at which reset was still low with the rail low: 1.16 to 1.44 V in fast mode and 0.52 to 1.30 V in micropower mode over the corners on the extracted core.
 - The mismatch band differs between the two runs mostly by the draw. Other seeds give a sigma of 3.7 to 4.2 mV on either netlist (the margin notes).
 
@@ -61,7 +69,7 @@ Planted faults, each a patch that the faults check applies to a copy (tests/faul
 | divider_tap_one_unit_low | the tap taken one unit low in the string (22 units above, 59 below) | falling_fast, 1.0981 V at every corner; the model's falling threshold moves with it |
 | micro_stack_short | the eighth device of the micropower mirror stack with its source on vss | current_micro, 6.11 uA |
 
-signoff/pending is empty. Every binding row is met, and the stretch row response_fast_stretch (5 ns) is printed as missed, which gates nothing.
+signoff/pending is empty. Every binding row is met, and the stretch row response_fast_stretch (5 ns) is printed as missed, which gates nothing. The watch's limits that no row holds (a reference rising over 300 us or more, a reference falling slowly, and a hot power-up at 3.6 V with worst-case passives) are in the datasheet and the design review (W5, W6, W9).
 
 ## Running
 
@@ -90,7 +98,7 @@ The project needs `signoff`, the sign-off command installed on this machine, bes
 
 The fast pin must be raised at least 2 us before the first droop that fast mode must catch, so that the tails and bleeds settle. The function bench checks a dip to 1.063 V 2 us after fast rises. After a change to micropower mode the bias takes up to about 6.5 us to settle.
 
-The reference must be present and settled before reset can release. When vref arrives after vdd, or returns after an outage of any length, reset is held until the watch's slow copy has caught up with it, 38 to 111 us after the reference settles. A vdd power-up with the reference already present is not delayed.
+The reference must be present and settled before reset can release. When vref arrives after vdd, or returns after an outage of any length, reset is held until the watch's slow copy has caught up with it, 29 to 90 us after the reference settles; allow 100 us. A vdd power-up with the reference already present is not delayed, except at ff, 3.6 V and 105 C with worst-case passives, where the watch can hold reset for about 55 us more (datasheet).
 
 ## Files
 

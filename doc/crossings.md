@@ -1,6 +1,6 @@
 # Crossings run
 
-The four sign-off corners hold process, supply and temperature together. Before the corners count as closed, every block testbench under benches/blocks was run once at the crossings that the specification's ranges allow. `make crossings` runs them (scripts/crossings.sh, two runs at a time) and writes one log per testbench and corner with a summary under build/crossings.
+The four sign-off corners hold process, supply and temperature together. Before the corners count as closed, every block testbench under benches/blocks was run at the crossings that the specification's ranges allow. `make crossings` runs them (scripts/crossings.sh, two runs at a time) and writes one log per testbench and corner with a summary under build/crossings.
 
 | Corner | Process | vdd (V) | Temperature (C) | Passives |
 |---|---|---|---|---|
@@ -15,12 +15,14 @@ The four sign-off corners hold process, supply and temperature together. Before 
 
 ## Result
 
-All 48 runs (six testbenches at eight corners) completed without an ngspice error, and no block stopped working or missed a figure that a row depends on. No new row or corner of our own was needed, so nothing from this run stands in signoff/pending. The figures below are from the schematic, from `make crossings` on the final design of this round (the same cells that the sign-off run judges). The first run of this kind, made before the last changes to the comparator and divider, also passed all 48.
+All 48 runs of the first six testbenches at the eight crossings completed without an ngspice error, and no block stopped working or missed a figure that a row depends on. The figures below for those testbenches are from the schematic, from `make crossings` on the design before the reference watch (the same cells that the sign-off run judges, but for the comparator's permit). The first run of this kind, made before the last changes to the comparator and divider, also passed all 48.
 
-- The gains of stages 1 and 4 stay at 1.61 to 1.71 and the bias ratios within 2.5% of 60 at every crossing, so the total gain and the mode switch hold.
-- fs at typical gives the lowest stage gain (1.61 in fast mode at stage 4), because its fast NMOS diodes take more of the branch. The falling threshold does not depend on the gain to first order.
-- fast_hot_low and slow_bcs are the slowest crossings for the chain (4.9 ns) and the comparator (3.2 ns). The comparator takes 3.21 ns at slow_hot in the same testbench. The whole detector's response was not simulated at these crossings, only at the four sign-off corners.
-- The divider ratio holds to 0.1 mV, and the hysteresis switch stays under 730 ohm at every crossing.
+With the reference watch, three testbenches were run again at the eight crossings, one `scripts/blockbench.sh DECK CORNER` each, schematic: comparator.sp (its permit switch added; it holds watch_ok at vdd), watch.sp and watch_reference.sp. All 24 runs completed without an ngspice error. The comparator's figures are the same as before the permit to the digits shown. Two findings of the watch stand as limits and are not rows:
+
+- At fast_wcs (ff, 3.6 V, 105 C, worst-case passives) a 1 us vdd ramp with the reference present couples level_gate high enough that the pin sense and its clear conduct at the end of the ramp. The clear empties the slow copy, and watch_ok comes back 54.5 us later (power_up_lowest_v is 0 V there against vdd at every other crossing and corner). The hold is on the safe side, and the cause and the attempt are in the design failure notes.
+- At fast_hot_low and slow_bcs (3.0 V and 105 C with best-case passives, the fastest slow copy against the lowest level) a 0 to 0.80 V reference ramp of 300 us gives 54 us of permit while the filter copy is below the tap, against 9 to 11 us at slow_hot and fast_hot (the late reference limit, W5).
+
+No new row or corner of our own was added for them, so nothing from these runs stands in signoff/pending. The datasheet states both.
 
 ## Figures
 
@@ -82,3 +84,30 @@ All 48 runs (six testbenches at eight corners) completed without an ngspice erro
 | reset_fall_ns | 0.742 | 0.674 | 0.804 | 0.613 | 0.699 | 0.743 | 0.904 | 0.725 |
 | hystb_lag_rise_ns | 0.607 | 0.522 | 0.534 | 0.326 | 0.476 | 0.543 | 0.693 | 0.519 |
 | micro_edge_rise_ns | 3.75 | 4.6 | 6.52 | 5.74 | 5.38 | 5.23 | 5.27 | 7.73 |
+
+### Reference watch
+
+| Figure | slow_cold | slow_cold_high | fast_hot_low | fast_cold_high | sf_typical | fs_typical | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|---|---|---|
+| supply_na | 173.2 | 194.5 | 317.3 | 277.5 | 238.9 | 239.3 | 316.4 | 253.7 |
+| level_v | 0.5737 | 0.6873 | 0.5627 | 0.6847 | 0.6248 | 0.6252 | 0.5632 | 0.6633 |
+| level_ratio | 0.1913 | 0.1909 | 0.1876 | 0.1902 | 0.1893 | 0.1895 | 0.1878 | 0.1842 |
+| lost_ns | 4.908 | 3.672 | 6.21 | 3.881 | 4.849 | 4.901 | 6.275 | 5.062 |
+| late_us | 88 | 89.05 | 27.82 | 47.21 | 52 | 51.99 | 27.49 | 56.32 |
+| late_ref_short_mv | 0.004 | 0.0038 | 0.0218 | 0.0064 | 0.0082 | 0.0082 | 0.0234 | 0.0361 |
+| outage_us | 87.8 | 87.9 | 27.71 | 45.88 | 51.7 | 51.66 | 27.38 | 55.33 |
+| power_up_us | 0.6728 | 0.5942 | 0.5002 | 0.5928 | 0.5751 | 0.5816 | 0.5825 | 0.5001 |
+| power_up_lowest_v | 3 | 3.6 | 3 | 3.6 | 3.3 | 3.3 | 3 | -5.9e-06 |
+| absent_peak_v | 0.06051 | 0.06226 | 0.00013 | 0.04699 | 0.04954 | 0.04681 | 0.04444 | 0.00015 |
+
+| Figure | slow_cold | slow_cold_high | fast_hot_low | fast_cold_high | sf_typical | fs_typical | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|---|---|---|
+| bad_late_100u_us | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| bad_late_300u_us | 0 | 0 | 54.23 | 0 | 0 | 0 | 54.72 | 0 |
+| bad_late_1m_us | 157.5 | 8.598 | 243.4 | 66.93 | 143.3 | 142.4 | 243.4 | 78.37 |
+| bad_behind_us | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| bad_lost_10u_us | 2.057 | 0.3856 | 2.734 | 0.8756 | 1.663 | 1.651 | 2.721 | 0.9342 |
+| bad_lost_100u_us | 25.68 | 11.67 | 29.09 | 13.3 | 20.35 | 20.42 | 28.95 | 13.9 |
+| bad_lost_1m_us | 267.4 | 126.5 | 285.7 | 132.7 | 206.4 | 206.1 | 285.2 | 140.7 |
+
+power_up_lowest_v is the lowest watch_ok from 2 us to 200 us after the vdd ramp with the reference present, and absent_peak_v the highest with the reference absent. The bad_ figures are the time with watch_ok high while the filter copy is below the tap (watch notes).

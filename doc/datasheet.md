@@ -1,6 +1,6 @@
 # polder-watch brown-out detector
 
-polder-watch is a brown-out detector hard IP for IHP SG13G2, built from sg13_hv devices only. It watches a 1.2 V rail from an always-on 3.0 to 3.6 V supply and asserts reset while the rail is below 1.080 V. Reset is released when the rail rises above 1.100 V, so the detector has 20 mV of hysteresis. The fast pin selects a fast mode with a response under 10 ns for transmit bursts, or a micropower mode under 4 uA for sleep. Reset is a CMOS output on the detector supply, high while the rail is low.
+polder-watch is a brown-out detector hard IP for IHP SG13G2, built from sg13_hv devices only. It watches a 1.2 V rail from an always-on 3.0 to 3.6 V supply and asserts reset while the rail is below 1.080 V. Reset is released when the rail rises above 1.100 V, so the detector has 20 mV of hysteresis. The fast pin selects a fast mode with a response under 10 ns for transmit bursts, or a micropower mode under 4 uA for sleep. Reset is a CMOS output on the detector supply, high while the rail is low. A reference watch holds reset asserted while the reference is missing, low or still rising.
 
 ## Block diagram
 
@@ -9,10 +9,11 @@ polder-watch is a brown-out detector hard IP for IHP SG13G2, built from sg13_hv 
         └──[Ct]─────┼──[Cb]─────┼──[Ch]────┤                       │ vbp (tails), vbn (bleeds)
                    tap          h──switch──┘◄─ hyst ◄─┐             ▼
                     └──► preamp: 4 stages ──► comparator ──► output driver ──► reset
- vref ──[16 units, 2.1 pF]── ref ──►                              └──► hyst, hystb (release kick)
+ vref ─┬─[16 units, 2.1 pF]── ref ──►             ▲ watch_ok └──► hyst, hystb (release kick)
+       └──► reference watch ──────────────────────┘
 ```
 
-A compensated divider of 81 rhigh units scales the rail onto the tap. Four limiting preamplifier stages with a gain of about 1.65 each compare the tap with the reference, and a continuous-time comparator and an inverter chain drive reset. While reset is high a switch shorts the bottom 4 units of the string, which moves the threshold up by 20 mV. The bias cell mirrors iref into the tail and bleed currents of every stage, and the fast pin scales them all by 60. The preamplifier stages and the comparator are drawn in Magic. The divider, bias cell and output driver exist as schematics only.
+A compensated divider of 81 rhigh units scales the rail onto the tap. Four limiting preamplifier stages with a gain of about 1.65 each compare the tap with the reference, and a continuous-time comparator and an inverter chain drive reset. While reset is high a switch shorts the bottom 4 units of the string, which moves the threshold up by 20 mV. The bias cell mirrors iref into the tail and bleed currents of every stage, and the fast pin scales them all by 60. The reference watch compares the vref pin with 0.19 vdd and with a slow copy of the reference filter, and while either check fails it withholds the comparator's permit, so the comparator's power-up hold keeps reset asserted. The preamplifier stages and the comparator are drawn in Magic. The divider, bias cell, output driver and watch exist as schematics only.
 
 ## Ports
 
@@ -21,7 +22,7 @@ A compensated divider of 81 rhigh units scales the rail onto the tap. Four limit
 | vdd | supply | 3.0 to 3.6 V | always-on detector supply |
 | vss | ground | 0 V | ground of the detector and of the watched rail |
 | rail | input | 0 to 1.32 V | watched rail, loaded by the divider (8.1 MOhm) |
-| vref | input | 0.80 V | reference, driven through 1 kOhm in every testbench |
+| vref | input | 0.80 V | reference, driven through 1 kOhm in every testbench, watched by the reference watch |
 | iref | input | 1 uA | bias current into the pin, sunk by an NMOS diode at about 0.8 V |
 | fast | input | CMOS on vdd | high for fast mode, low for micropower mode |
 | reset | output | CMOS on vdd | high while the rail is below threshold, drives 50 fF |
@@ -37,8 +38,9 @@ A compensated divider of 81 rhigh units scales the rail onto the tap. Four limit
 | Bias current iref | | 1.0 | | uA |
 | Load on reset | | | 50 | fF |
 | Fast pin setup before a droop | 2 | | | us |
+| Reference settled before reset can release (late-reference rule) | | | 100 | us |
 
-The fast pin must rise at least 2 us before the first droop that fast mode has to catch, so that the tails and bleeds have settled. Reset is valid once vdd is above 1.8 V. Below that it is not a power-on reset of vdd (see the special cases).
+The fast pin must rise at least 2 us before the first droop that fast mode has to catch, so that the tails and bleeds have settled. Reset is valid once vdd is above 1.8 V. Below that it is not a power-on reset of vdd (see the special cases). When vref arrives after vdd, or returns after an outage of any length, reset stays asserted until the watch's slow copy has caught up, 29 to 90.2 us after vref settles (ref_lost testbench, extracted core). A vdd power-up with vref already present is not delayed at the four sign-off corners. At ff, 3.6 V and 105 C with worst-case passives it can be held for about 55 us more (reference watch, below).
 
 ## Electrical characteristics
 
@@ -64,15 +66,15 @@ All figures are over the four sign-off corners (typical tt 3.3 V 27 C, slow_cold
 | Release on a rising rail, above the falling threshold | rail 0 V to 1.32 V in 20 us, fast mode | 17.8 | 22.8 | 25.6 | mV | extracted, sign-off |
 | Threshold shift under supply ripple | 100 mVpp at 50 MHz on vdd, vdd 3.3 V, fast mode | 0.007 | 0.17 | 0.24 | mV | extracted, sign-off |
 | Reset peak under supply ripple | rail at 1.15 V, same ripple | 1.4 | 1.8 | 2.1 | mV | extracted, sign-off |
-| Supply current, fast mode | vdd plus rail, rail 1.2 V, reset low | 190.8 | 192.8 | 194.4 | uA | extracted, sign-off (typ) and current records |
-| Supply current, micropower mode | vdd plus rail, rail 1.2 V, reset low | 3.26 | 3.32 | 3.44 | uA | extracted, sign-off (typ) and current records |
+| Supply current, fast mode | vdd plus rail, rail 1.2 V, reset low | 191.0 | 193.0 | 194.8 | uA | extracted, sign-off |
+| Supply current, micropower mode | vdd plus rail, rail 1.2 V, reset low | 3.43 | 3.56 | 3.81 | uA | extracted, sign-off |
 | Divider current from the rail | rail 1.2 V | 0.102 | 0.148 | 0.237 | uA | extracted, sign-off |
 | Largest gate voltage on any device | function sequence | 3.04 | 3.34 | 3.63 | V | extracted, sign-off |
 
-- The specification holds the supply current at the typical corner only (200 uA and 4 uA). The other corners come from the same testbench in the current records.
+- The specification holds the supply current at the typical corner only (200 uA and 4 uA). The other corners come from the same testbench in the same run. The reference watch draws 0.24 uA of it at typical in either mode (0.17 to 0.37 uA over the corners, watch block testbench).
 - The threshold noise is an estimate from .noise, integrated over each mode's bandwidth as the model notes describe. It is two orders below the threshold window, and the specification sets no limit on it.
 - The largest gate voltage follows vdd and is 0.33 V above the PDK's 3.3 V rating at 3.6 V (fast_hot). The supply range of the specification reaches 3.6 V, and the design review keeps this as R10.
-- The drawn core (four preamplifier stages and the comparator) takes 23 264 um2 in five cells. The divider, bias cell and output driver are not drawn, so the area of the whole detector is not given.
+- The drawn core (four preamplifier stages and the comparator) takes 23 264 um2 in five cells. The divider, bias cell, output driver and reference watch are not drawn, so the area of the whole detector is not given.
 
 ## Behaviour in special cases
 
@@ -127,9 +129,29 @@ Reset asserts and stays at the supply all the way down and at 0 V, at every corn
 
 With 1 GOhm from iref to vss in place of the current source, reset stays asserted at every corner in both modes, through the vdd ramp and for 1 ms of healthy rail and a dip (iref_open testbench, rows iref_open_fast and iref_open_micro). Without bias current vbn sits 27 to 96 mV above vss, so the comparator's starved output inverter cannot pull down. The detector fails safe, and the chip stays in reset until iref is present.
 
-### Reference at 0 V
+### Reference watch
 
-With vref at 0 V the tap never falls below ref, and reset never asserts on a healthy rail or on a dip to 1.03 V, at every corner in both modes (vref_zero testbench, no row). With the rail at 0 V as well, both inputs sit at 0 V and the offset decides, and in fast mode at fast_hot reset stayed low. The reference must be present and settled before reset is relied on. Nothing in the detector checks it (design review R28).
+The watch withholds the comparator's permit, and reset stays asserted, while the vref pin is below 0.19 vdd (the watch level) or a slow copy of the reference filter is more than about 54 mV below the pin. It has a fixed bias of its own, mirrored from iref, and draws 0.24 uA at typical in either mode (the watch block notes).
+
+| Figure | typical | slow_cold | slow_hot | fast_hot | Source |
+|---|---|---|---|---|---|
+| Watch level, DC sweep of vref down, rail 1.2 V, either mode | 0.6235 V | 0.5715 V | 0.5635 V | 0.6755 V | extracted, sign-off |
+| Watch level, mean -3 sigma to mean +3 sigma, 30 samples, either mode | 0.615 to 0.633 V | 0.564 to 0.581 V | 0.556 to 0.573 V | 0.667 to 0.685 V | extracted, sign-off |
+| Reset after vref falls to 0 V in 10 ns, rail healthy, fast and micropower mode | 6.08, 6.02 ns | 6.18, 6.11 ns | 7.79, 7.68 ns | 6.26, 6.20 ns | extracted, sign-off (ref_drop) |
+| Release after vref steps from 0 V to 0.80 V, rail healthy, fast and micropower mode | 51.9, 54.4 us | 88.0, 90.2 us | 52.6, 54.9 us | 29.1, 31.9 us | extracted, sign-off (ref_lost) |
+
+| Case | Fast mode | Micropower mode | Testbench, row |
+|---|---|---|---|
+| vref at 0 V, vdd ramps from 0 V in 20 us and the rail dips to 1.03 V: reset low once vdd is above 1.8 V | 0 ns | 0 ns | ref_lost, ref_lost_fast and ref_lost_micro |
+| the same with a 1 us vdd ramp | 0 ns | 0 ns | ref_lost, ref_lost_quick_fast and ref_lost_quick_micro |
+| vref starts late, as a step or a 100 us ramp, rail at 1.05 V: reset low | 0 ns | 0 ns | ref_late and its row |
+| vref falls to 0 V in 10 ns after a trip at 1.075 V: reset low | 0 ns | 0 ns | ref_drop and its row |
+
+- The watch level follows the supply (0.19 vdd), so it lies 0.57 to 0.68 V over the supply range and at least 120 mV below the reference. A lost pin drops the permit 5 to 6 ns after it passes 0.4 V (block testbench), long before ref has moved through its filter.
+- The delay after a late reference is the slow copy catching up, and it restarts after every outage of the pin, however short. Reset releases up to 90.2 us after vref settles (slow_cold, micropower mode), and the integrator should allow 100 us. The rows ref_watch_level and ref_watch_level_micro hold the level within 0.50 to 0.72 V at mean ±3 sigma; the nearest bounds are 0.556 V at slow_hot and 0.685 V at fast_hot, and both modes gave the same level in every sample.
+- The watch sees a rising reference only while it rises faster than about 54 mV per slow time constant, about 3 mV/us at typical and 6 mV/us at fast_hot. A 0 to 0.80 V ramp of 100 us is held at every corner. A ramp of 300 us is held at typical and slow_cold, but at slow_hot and fast_hot the permit comes 9 to 11 us before ref has passed the tap on a 1.05 V rail, and at 3.0 V and 105 C with best-case passives (crossings run) 54 us before. A ramp of 1 ms is taken for a settled reference at every corner (watch_reference block testbench, schematic, not gated).
+- After a vdd power-up with the reference present the permit comes 0.50 to 0.67 us into a 1 us ramp (block testbench, schematic). At ff, 3.6 V and 105 C with worst-case passives (crossings run) the end of the ramp fires the watch's clear, and reset is held for about 55 us more. The hold is on the safe side (design failure notes).
+- A falling reference is caught when the pin crosses the watch level. Until then it acts as a reference error, and the threshold follows 1.35 times vref. On a rail at 1.075 V after a trip, a fall to 0 V over 10 us leaves the permit on for 1.3 to 2.5 us while ref is below the tap, and a fall over 100 us for 15 to 28 us (same testbench). A reference that falls in 10 ns is caught before ref moves, which the row ref_drop holds.
 
 ### Largest gate voltage at 3.6 V
 
@@ -150,7 +172,7 @@ The bias has no start-up circuit of its own. It is a mirror of iref, so it start
 
 ## Curves
 
-The curves are made by `make plots` (scripts/datasheet_plots.py) from the records of `make records` and `make records-transistor`. The transistor curves use the extracted core with the schematics of the divider, bias cell and output driver.
+The curves are made by `make plots` (scripts/datasheet_plots.py) from the records of `make records` and `make records-transistor`. The transistor curves use the extracted core with the schematics of the divider, bias cell and output driver. The records were made before the reference watch was added and were not made again. With the watch, the sign-off run's thresholds, hysteresis and response times are the same as before it to the digits shown in the table above.
 
 ![Transfer curve](datasheet/transfer.png)
 
@@ -166,7 +188,7 @@ Falling threshold of the model from -40 to 105 C at typical process and 3.3 V, w
 
 ![Supply current](datasheet/supply_current.png)
 
-Supply current in each mode against temperature at typical process and 3.3 V, with the four corners (current records).
+Supply current in each mode against temperature at typical process and 3.3 V, with the four corners (current records). The records and this plot were made before the reference watch was added and were not made again; the watch adds 0.17 to 0.37 uA in either mode over the corners (watch block testbench), and the table above gives the sign-off run with it.
 
 ![Drawn core](datasheet/core_layout.png)
 
@@ -189,11 +211,12 @@ The error rows compare the model's falling threshold with the whole detector's D
 
 | Run | Command | Netlist |
 |---|---|---|
-| sign-off | `signoff run signoff/polder_watch.toml`, report in build/signoff/polder_watch/report.json | preamplifier stages and comparator extracted from their layouts (Magic, capacitance only), divider, bias cell and output driver as schematics with estimated wire loads |
+| sign-off | `signoff run signoff/polder_watch.toml`, report in build/signoff/polder_watch/report.json | preamplifier stages and comparator extracted from their layouts (Magic, capacitance only), divider, bias cell, output driver and reference watch as schematics with estimated wire loads |
 | model bench | bench `model` of the same sign-off run, parameters in its run folders (parameters.json) | blocks as in the sign-off run |
-| transfer records, current records | `make records-transistor` (scripts/transistor_records.py), build/records | as in the sign-off run |
-| delay records, temperature records | `make records` (model/records.py), build/records | as in the sign-off run |
-| special cases without a row | `signoff sim signoff/polder_watch.toml vref_zero` at each corner | as in the sign-off run |
+| transfer records, current records | `make records-transistor` (scripts/transistor_records.py), build/records | as in the sign-off run, before the reference watch |
+| delay records, temperature records | `make records` (model/records.py), build/records | as in the sign-off run, before the reference watch |
+| watch block | `scripts/blockbench.sh benches/blocks/watch.sp CORNER` and `benches/blocks/watch_reference.sp` | watch schematic |
+| crossings run | `make crossings` or `scripts/blockbench.sh DECK CORNER` at the eight crossings (crossings notes) | block schematics |
 | bias block | `scripts/blockbench.sh benches/blocks/bias_startup.sp CORNER` | bias cell schematic |
 
 The README gives the schematic figures of the rows where they were run, from `signoff sim` of the same testbenches with `--schematic`.

@@ -39,6 +39,8 @@ benches/current_split.sp gives each block its own supply with the rail at 1.2 V 
 
 The comparator's idle state no longer carries the mirror's 13 uA. The clamp's replica and the ready branch add 6 uA of their own. The total meets the 195 uA aim with 2.2 uA to spare, and the same testbench gives 190.8 to 194.4 uA over the four corners, divider included.
 
+The reference watch, added after this table, draws 0.239 uA in either mode at typical (current_split on the schematics, watch_fast_ua and watch_micro_ua). With it, current_fast and current_micro, divider included, are 193.0 uA and 3.56 uA at typical in the sign-off run of the extracted core, 7.0 uA and 0.44 uA under their limits.
+
 ## Offset
 
 The shares are estimates from the device areas with A_VT of 4.5 mV um (PMOS) and 7 mV um (NMOS), referred to the tap through the simulated gains and to the rail by 81/60, as in the block notes. The divider figure is a 30-sample mismatch run of the divider alone at fast_hot from the divider work. The comparator figure comes from its testbench (offset_sigma_fast_mv at typical).

@@ -50,16 +50,16 @@ The watch level is the node level of an rhigh string across vdd, 162 units above
 
 | Case | Behaviour |
 |---|---|
-| vdd power-up, reference present | permit 0.5 us after the start of a 1 us vdd ramp. slow is already charged, so there is no delay |
+| vdd power-up, reference present | permit 0.50 to 0.67 us after the start of a 1 us vdd ramp, and it holds. slow is already charged, so there is no delay. At the crossing fast_wcs (ff, 3.6 V, 105 C, worst-case passives) the permit falls again at the end of the ramp and returns 54.5 us later (design failure notes) |
 | vdd power-up, reference absent | watch_ok stays under 61 mV through a 1 us vdd ramp |
-| reference lost | watch_ok falls 5 to 6 ns after the pin crosses 0.4 V |
-| reference late (step) | permit 38 to 110 us after the step |
-| outage of 200 ns | slow is emptied, and the permit returns 36 to 110 us after the pin |
-| reference rising in 100 us or 300 us, rail below threshold | no permit while ref is below the tap |
-| reference falling in 10 us, rail below threshold after a trip | watch_ok falls before ref reaches the tap |
-| reference falling in 100 us | as above at typical and slow_cold; 0.28 us (slow_hot) and 1.4 us (fast_hot) of permit with ref below the tap |
+| reference lost | watch_ok falls 4.9 to 6.1 ns after the pin crosses 0.4 V |
+| reference late (step) | permit 29 to 88 us after the step |
+| outage of 200 ns | slow is emptied, and the permit returns 28 to 88 us after the pin |
+| reference rising in 100 us, rail below threshold | no permit while ref is below the tap |
+| reference rising in 300 us | as above at typical and slow_cold; at slow_hot and fast_hot the permit comes 11 and 9 us before ref passes the tap, and at the crossings fast_hot_low and slow_bcs (3.0 V, 105 C, best-case passives) 54 us before |
+| reference falling in 10 us or 100 us, rail below threshold after a trip | caught when the pin crosses the level, after 1.3 to 2.5 us or 15 to 28 us of permit with ref below the tap |
 
-The window sees a reference that moves faster than about 28 mV (rising) or 15 mV (falling) per slow time constant, 1.6 mV/us and 0.9 mV/us at typical. A reference that rises or sags more slowly is taken for a settled one, and the main path's threshold follows it (1.35 times vref) until vref crosses the watch level. A 0 to 0.8 V ramp of 1 ms is such a case, and so is a fall over 1 ms.
+The window sees a reference that rises faster than about 54 mV per slow time constant, 3 mV/us at typical and 6 mV/us at fast_hot. A reference that rises more slowly, such as a 0 to 0.8 V ramp of 1 ms, is taken for a settled one at every corner. A falling reference is seen only when the pin crosses the level. In both cases the main path's threshold follows the reference (1.35 times vref) in the meantime, as for any reference error.
 
 ## Testbenches
 
@@ -73,19 +73,21 @@ Schematic simulation, `scripts/blockbench.sh benches/blocks/watch.sp CORNER` and
 
 | Figure | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| supply_na | 263.4 | 196.1 | 245.9 | 394.0 |
+| supply_na | 239.1 | 173.2 | 220.7 | 368.3 |
 | level_v | 0.6253 | 0.5738 | 0.5652 | 0.6763 |
 | level_ratio | 0.1895 | 0.1913 | 0.1884 | 0.1878 |
-| lost_ns | 4.88 | 4.90 | 6.08 | 5.08 |
-| late_us | 66.5 | 109.9 | 69.0 | 38.0 |
-| late_ref_short_mv | 0.003 | 0.002 | 0.004 | 0.005 |
-| outage_us | 66.1 | 109.7 | 68.9 | 36.5 |
-| power_up_us | 0.65 | 0.77 | 0.59 | 0.50 |
-| absent_peak_v | 0.047 | 0.061 | 0.044 | 0.0001 |
-| bad_late_100u_us, bad_late_300u_us, bad_behind_us | 0 | 0 | 0 | 0 |
-| bad_late_1m_us | 120.1 | 0 | 202.8 | 96.1 |
-| bad_lost_10u_us | 0 | 0 | 0 | 0 |
-| bad_lost_100u_us | 0 | 0 | 0.28 | 1.41 |
-| bad_lost_1m_us | 206.2 | 5.3 | 280.8 | 145.2 |
+| lost_ns | 4.88 | 4.91 | 6.08 | 5.08 |
+| late_us | 52.0 | 88.0 | 52.6 | 29.2 |
+| late_ref_short_mv | 0.008 | 0.004 | 0.011 | 0.017 |
+| outage_us | 51.7 | 87.8 | 52.5 | 27.8 |
+| power_up_us | 0.58 | 0.67 | 0.53 | 0.50 |
+| power_up_lowest_v | 3.3 | 3.0 | 3.0 | 3.6 |
+| absent_peak_v | 0.048 | 0.061 | 0.044 | 0.0001 |
+| bad_late_100u_us, bad_behind_us | 0 | 0 | 0 | 0 |
+| bad_late_300u_us | 0 | 0 | 10.8 | 8.8 |
+| bad_late_1m_us | 142.7 | 157.5 | 226.7 | 100.3 |
+| bad_lost_10u_us | 1.69 | 2.06 | 2.47 | 1.26 |
+| bad_lost_100u_us | 20.4 | 25.7 | 27.8 | 15.1 |
+| bad_lost_1m_us | 206.3 | 267.4 | 280.7 | 145.1 |
 
-The watch level over mismatch, and the whole detector with a reference lost at power-up, late, or dropped during a trip, are rows of the sign-off run (README).
+The same two testbenches at the eight crossings of the ranges are in the crossings notes. The watch level over mismatch, and the whole detector with a reference lost at power-up, late, or dropped during a trip, are rows of the sign-off run (README).

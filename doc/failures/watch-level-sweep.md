@@ -1,0 +1,17 @@
+# Watch level sweep losing convergence at the trip
+
+The first ref_watch_level testbench swept vref down with a fast-mode and a micropower detector in one deck. In the sign-off run of the extracted core, 3 of the 30 typical mismatch samples gave no figure: at the trip point (vref about 0.628 V) Newton's method failed, then gmin stepping, source stepping and ngspice's transient fallback all failed, and the run was void. The sign-off failed on it.
+
+## Cause
+
+At the watch level one step of 1 mV flips the whole chain from the pin sense to reset, and in the watch it also fires the clear and empties the slow copy. With two detectors in one deck the sweep takes two such flips, and where one of them flipped Newton's method from the previous point did not always converge. In 6 of the 30 typical samples ngspice fell back on its transient solution at that point, and in 3 that failed too. Where the fallback succeeded its solution need not be settled in the watch's nanoampere nodes: in a later run of the same deck with the shunt below, samples 20 and 27 read 0.6125 V and 0.6105 V, against 0.6265 V and 0.6235 V from sweeps of the same samples that converged.
+
+## Attempts
+
+- 1 TOhm from every node to ground (ngspice's rshunt): the three failed samples converged, but 4 others of the 30 still fell back.
+- More iterations for a sweep point (itl2 of 200 and 500), more gmin and source steps (100 each), a larger gmin (1e-10), and steps of 0.5 mV and 2 mV: the failing samples still fell back.
+- reltol of 1e-3 with the shunt: 3 of the 4 converged.
+
+## Fix
+
+One detector a deck: ref_watch_level holds the fast-mode detector and ref_watch_level_micro the micropower one, each with the shunt and reltol of 1e-3. In the sign-off run of the extracted core all 248 sweeps of the two decks then ran to the end, two of them with gmin stepping at one point; one start at 0.80 V (micropower mode, slow_cold, sample 10) took the transient fallback, and its level, 0.5775 V, equals the fast-mode deck's for the same sample. Each deck runs in about 12 s, against about 70 s for the deck with both modes. The two modes gave the same level in each of the 124 pairs of runs, as the watch and its permit are the same hardware in both.
