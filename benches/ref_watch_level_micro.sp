@@ -13,13 +13,8 @@ creset reset 0 50f
 xdut vdd 0 rail vref iref fast reset polder_watch
 
 * SOLVER
-* One detector a deck. With both modes in one sweep, 4 to 6 of 30 typical mismatch samples lost
-* Newton convergence at a trip point, and the transient fallback then read the level up to 14 mV
-* low, or failed. Every node gets 1 TOhm to ground (1 pA at 1 V, against the watch's smallest
-* branch current of 3 nA), and reltol is 1e-3, 0.6 mV at the level against a window of 220 mV.
-* In the sign-off run of the extracted core every sweep of both decks then ran to its end, two with
-* gmin stepping at one point, and one start at 0.80 V (micropower mode, slow_cold, sample 10) took
-* the transient fallback; that sample's level equals the fast-mode deck's.
+* One detector a deck, with the shunt and reltol of the fast-mode bench ref_watch_level, for the
+* reasons given there.
 .options rshunt=1e12 reltol=1e-3
 
 .control

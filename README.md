@@ -69,7 +69,7 @@ Planted faults, each a patch that the faults check applies to a copy (tests/faul
 | divider_tap_one_unit_low | the tap taken one unit low in the string (22 units above, 59 below) | falling_fast, 1.0981 V at every corner; the model's falling threshold moves with it |
 | micro_stack_short | the eighth device of the micropower mirror stack with its source on vss | current_micro, 6.11 uA |
 
-signoff/pending is empty. Every binding row is met, and the stretch row response_fast_stretch (5 ns) is printed as missed, which gates nothing. The watch's limits that no row holds (a reference rising over 300 us or more, a reference falling slowly, and a hot power-up at 3.6 V with worst-case passives) are in the datasheet and the design review (W5, W6, W9).
+signoff/pending holds no row that a check fails under. It lists two items of the project's own that are not built yet: the layouts of the divider, bias cell, output driver and reference watch, and the detector as one drawn top cell. Every binding row is met, and the stretch row response_fast_stretch (5 ns) is printed as missed, which gates nothing. The watch's limits that no row holds (a reference rising over 300 us or more, a reference falling slowly, and a hot power-up at 3.6 V with worst-case passives) are in the datasheet and the design review (W5, W6, W9).
 
 ## Running
 
