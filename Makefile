@@ -5,6 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 CORNER ?= typical
 JOBS ?= 2
+TEST_JOBS ?= auto
 
 .PHONY: all netlists layout layout-png test signoff blocks crossings records records-transistor plots clean
 
@@ -20,13 +21,14 @@ build/netlist/%.spice: xschem/%.sch
 
 layout: netlists
 	python3 layout/core.py
+	python3 layout/arrays.py
 
 layout-png: layout
 	signoff extract signoff/core.toml
 	python3 layout/png.py
 
 test: netlists
-	python3 -m pytest -q tests
+	python3 -m pytest -q -n $(TEST_JOBS) tests
 
 blocks: netlists
 	@for deck in $(BLOCK_BENCHES); do echo "== $$deck ($(CORNER))"; scripts/blockbench.sh $$deck $(CORNER) || exit 1; done

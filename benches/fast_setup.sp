@@ -35,10 +35,6 @@ x2u vdd rail vref_source fast_source_2u reset_2u setup_detector
 vcomb comb 0 pulse(0 1 2.2u 50p 50p 0 100p 120)
 rcomb comb 0 1k
 
-* The operating point of several detectors fails the direct iterations that the configuration
-* allows, so they are skipped for gmin stepping, which saves 15 to 25 s of each run.
-.options noopiter
-
 .control
 save v(rail) v(vdd) v(reset_steady) v(reset_250n) v(reset_500n) v(reset_750n) v(reset_2u)
 tran 1n 2.5u 0 20n

@@ -23,10 +23,6 @@ xfast_quick vdd rail_quick vref_source fast_source reset_fast_quick collapse_det
 xmicro_slow vdd rail_slow vref_source 0 reset_micro_slow collapse_detector
 xmicro_quick vdd rail_quick vref_source 0 reset_micro_quick collapse_detector
 
-* The operating point of several detectors fails the direct iterations that the configuration
-* allows at typical and slow_cold, so they are skipped for gmin stepping.
-.options noopiter
-
 .control
 save v(vdd) v(rail_slow) v(rail_quick) v(reset_fast_slow) v(reset_fast_quick) v(reset_micro_slow) v(reset_micro_quick)
 tran 5n 4.5u 0 20n

@@ -26,10 +26,6 @@ xstep_micro vdd rail vref_step 0 reset_step_micro late_detector
 xramp_fast vdd rail vref_ramp fast_source reset_ramp_fast late_detector
 xramp_micro vdd rail vref_ramp 0 reset_ramp_micro late_detector
 
-* The operating point of the four detectors fails the direct iterations at every corner, so they
-* are skipped for gmin stepping, which saves about 40 s of each run.
-.options noopiter
-
 .control
 save v(vdd) v(rail) v(vref_step) v(vref_ramp) v(reset_step_fast) v(reset_step_micro) v(reset_ramp_fast) v(reset_ramp_micro)
 * The largest step is 50 ns because nothing switches for most of the run. The edges at 5 us and

@@ -12,16 +12,13 @@ rfast 0 fast 100
 creset reset 0 50f
 xdut vdd 0 rail vref iref fast reset polder_watch
 
-* SOLVER
-* One detector a deck, with the shunt and reltol of the fast-mode bench ref_watch_level, for the
-* reasons given there.
-.options rshunt=1e12 reltol=1e-3
-
 .control
 save v(vdd) v(vref_source) v(reset)
 
-* The sweep starts with the reference healthy and reset released, and goes down past the watch level.
-dc vvref 0.8 0.4 -1m
+* The sweep starts with the reference healthy and reset released, and stops just below the row's
+* lower bound. A level outside 0.49 to 0.75 V finds no crossing and prints nothing, which fails the
+* run. Within that range the level read is that of a sweep from 0.80 V to 0.40 V in the same steps.
+dc vvref 0.75 0.49 -1m
 let half = v(vdd)[0] / 2
 set half = $&half
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / 'build' / 'netlist'
-LAYOUT = ROOT / 'build' / 'layout'
+LAYOUT = Path(os.environ.get('CORE_LAYOUT', ROOT / 'build' / 'layout'))  # a scratch folder while drawing
 MAGICRC = Path(os.environ['PDK_ROOT']) / 'ihp-sg13g2' / 'libs.tech' / 'magic' / 'ihp-sg13g2.magicrc'
 
 UNIT = 200  # Magic internal units per um
@@ -34,6 +34,17 @@ CHANNEL_GAP = 300
 SIGNAL_SPACE = 100    # extra space on each side of a signal strap or spine
 SIGNALS = {'outp', 'outn', 'common', 'load_inp', 'load_inn', 'sink', 'decision'}
 
+# COLUMNS
+# A column stands right of the right spines, with its top level with the top row. Its units are
+# stacked bottom up on one axis, a series node runs on metal2 beside the units, every gate line is
+# one vertical metal2 line through the gate pads, and the column's nets reach their spines over
+# metal3 buses above the top row.
+UNIT_GAP = 60         # between stacked units, poly end to poly end
+LINK_OFFSET = 30      # a link runs just outside its stripe, clear of the gate pad beside it
+TIE_GAP = 200         # from a unit to the column's tie
+BAR = 52              # metal1 bar from rail columns to the tie, under the 0.3 um of the wide-line rule
+COLUMN_SPACE = 200    # from an NMOS column to the next column's well
+
 
 def um(value):
     return '%.3fum' % (value / UNIT)
@@ -57,7 +68,7 @@ def read_netlist(cell):
     for line in (NETLIST / (cell + '.spice')).read_text().splitlines():
         if line.startswith('.subckt'):
             ports = line.split()[2:]
-        match = re.match(r'X(M\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_hv_(nmos|pmos)\s+(.*)', line)
+        match = re.match(r'X(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_hv_(nmos|pmos)\s+(.*)', line)
         if match:
             params = dict(re.findall(r'(\w+)=([0-9.e+-]+)', match[7]))
             devices[match[1]] = Device(match[1], match[6], match[2], match[3], match[4], match[5],
@@ -84,6 +95,10 @@ def interleave(first, second, center=None):
     return [('interleave', first, second, center)]
 
 
+def dummy(name):
+    return [('dummy', name)]
+
+
 def expand(sequence, devices):
     units = []
     for item in sequence:
@@ -91,6 +106,9 @@ def expand(sequence, devices):
             units.append((item[1], devices[item[1]].ng))
         elif item[0] == 'half':
             units.append((item[1], devices[item[1]].ng // 2))
+        elif item[0] == 'dummy':
+            # A dummy inside a row keeps the size of the device named.
+            units.append(item)
         elif item[0] == 'interleave':
             _, first, second, center = item
             count = devices[first].ng
@@ -117,6 +135,18 @@ class Row:
     def __init__(self, kind, rail, *sequence, right=False):
         self.kind, self.rail, self.right = kind, rail, right  # right: flush with the other right rows
         self.sequence = [item for part in sequence for item in part]
+
+
+class Column:
+    def __init__(self, kind, rail, *sequence, tie='left'):
+        self.kind, self.rail, self.tie = kind, rail, tie  # units bottom up, tie beside them
+        self.sequence = [item for part in sequence for item in part]
+
+
+def slot(name, count, devices):
+    if name == 'dummy':
+        return 'dummy', devices[count], 1
+    return 'device', devices[name], count
 
 
 # PLACEMENT PLANS
@@ -155,8 +185,35 @@ COMPARATOR = dict(
     right=['decision', 'load_inn', 'out', 'inn', 'common', 'vss', 'vdd', 'vbp', 'watch_ok'],
 )
 
+BIAS = dict(
+    rows=[
+        # Inner dummies keep the pin inverter and the switches off the ends of the mirror devices.
+        Row('pmos', 'vdd', fingers('Mvbp', 1), every('Mvbn_feed'), fingers('Mvbp', 1), dummy('Mvbp'), every('Minvp')),
+        Row('nmos', 'vss', fingers('Mfast', 2), every('Mref'), fingers('Mfast', 2)),
+        Row('nmos', 'vss', every('Mvbn'), dummy('Mvbn'), every('Smicro'), every('Sground'), every('Sfast'),
+            every('Minvn')),
+    ],
+    columns=[
+        Column('nmos', 'vss', *[every('Mmicro%d' % index) for index in range(1, 16)], tie='left'),
+        Column('pmos', 'vdd', *[fingers('Mdecouple', 2)] * 3, tie='right'),
+    ],
+    left=['fast_gate', 'fastb', 'fast', 'vss', 'vdd'],
+    right=['vbn', 'vbp', 'iref', 'micro_leg', 'vss', 'vdd'],
+)
+
+OUTPUT_DRIVER = dict(
+    rows=[
+        Row('pmos', 'vdd', every('M1'), every('M5'), every('M3'), every('M7')),
+        Row('nmos', 'vss', every('M2'), every('M6'), every('M4'), every('M8')),
+    ],
+    left=['in', 'first', 'vss', 'vdd'],
+    right=['reset', 'hyst', 'hystb', 'vss', 'vdd'],
+)
+
 PLANS = {'preamp_stage%d' % stage: STAGE for stage in (1, 2, 3, 4)}
 PLANS['comparator'] = COMPARATOR
+PLANS['bias'] = BIAS
+PLANS['output_driver'] = OUTPUT_DRIVER
 
 
 # GENERATED DEVICES
@@ -208,6 +265,7 @@ def read_device(name):
         name=name,
         left=min(rect[0] for rect in outline), right=max(rect[2] for rect in outline),
         bottom=min(rect[1] for rect in diffusion), top=max(rect[3] for rect in diffusion),
+        floor=min(rect[1] for rect in outline), ceiling=max(rect[3] for rect in outline),
         stripe_bottom=min(rect[1] for rect in stripes),
         stripe_top=max(rect[3] for rect in stripes),
         pad_left=min(rect[0] for rect in pads), pad_right=max(rect[2] for rect in pads),
@@ -253,7 +311,7 @@ def diode(device):
 def place_row(row, devices, library):
     units = expand(row.sequence, devices)
     first, last = devices[units[0][0]], devices[units[-1][0]]
-    slots = [('dummy', first, 1)] + [('device', devices[name], count) for name, count in units] + [('dummy', last, 1)]
+    slots = [('dummy', first, 1)] + [slot(name, count, devices) for name, count in units] + [('dummy', last, 1)]
     placed, x = [], 0
     for index, (role, device, count) in enumerate(slots):
         geometry = library[(device.kind, device.finger_w, device.l, count)]
@@ -269,6 +327,123 @@ def place_row(row, devices, library):
     for unit in placed:
         unit['x'] -= width // 2
     return placed
+
+
+def orient(device, count, below, rail, tie):
+    # A series node stays on the side where the unit below has it, and the first unit puts its
+    # rail on the side of the tie.
+    nets = column_nets(device, count, False)
+    if count != 1:
+        return nets
+    options = [nets, nets[::-1]]
+    if below:
+        for option in options:
+            if rail != option[0] == below[0] or rail != option[-1] == below[-1]:
+                return option
+    side = 0 if tie == 'left' else -1
+    return next((option for option in options if option[side] == rail), nets)
+
+
+def column_units(column, devices, library):
+    units, below = [], None
+    for name, count in expand(column.sequence, devices):
+        device = devices[name]
+        nets = orient(device, count, below, column.rail, column.tie)
+        geometry = library[(device.kind, device.finger_w, device.l, count)]
+        y = 0
+        if units:
+            y = units[-1]['y'] + units[-1]['geometry']['ceiling'] + UNIT_GAP - geometry['floor']
+        units.append(dict(device=device, geometry=geometry, columns=nets, y=y))
+        below = nets
+    return units
+
+
+def column_buses(column, units):
+    top, below = units[-1], units[-2]['columns'] if len(units) > 1 else []
+    nets = {unit['device'].gate for unit in units} | {column.rail}
+    return nets | {net for net in top['columns'] if net != column.rail and net not in below}
+
+
+def draw_column(cell, column, units, start, top, bus_y, draw):
+    left = min(unit['geometry']['left'] for unit in units)
+    right = max(unit['geometry']['right'] for unit in units)
+    margin = WELL_MARGIN if column.kind == 'pmos' else 0
+    if column.tie == 'left':
+        tie_x = start + margin
+        axis = tie_x + TAP_HEIGHT + TIE_GAP - left
+    else:
+        axis = start + margin - left
+        tie_x = axis + right + TIE_GAP
+    shift = top - margin - max(unit['y'] + unit['geometry']['top'] for unit in units)
+    for unit in units:
+        unit['y'] += shift
+    risers = []
+
+    def rise(net, x, y):
+        draw.paint('metal2', x - STUB // 2, y, x + STUB // 2, bus_y[net] + VIA // 2 + 10)
+        draw.paint('via2', x - VIA // 2, bus_y[net] - VIA // 2, x + VIA // 2, bus_y[net] + VIA // 2)
+        risers.append((net, bus_y[net], x))
+
+    # UNITS AND SERIES LINKS
+    for index, unit in enumerate(units):
+        geometry, y = unit['geometry'], unit['y']
+        draw.lines.append('getcell %s child 0 0 parent %s %s' % (geometry['name'], um(axis), um(y)))
+        below = units[index - 1] if index else None
+        above = units[index + 1] if index + 1 < len(units) else None
+        for side, sign in ((0, -1), (-1, 1)):
+            net, x = unit['columns'][side], axis + geometry['columns'][side] + sign * LINK_OFFSET
+            if net == column.rail:
+                continue
+            if below and below['columns'][side] == net:
+                draw.paint('metal2', x - STUB // 2, below['y'] + below['geometry']['stripe_bottom'],
+                           x + STUB // 2, y + geometry['stripe_top'])
+            elif not above:
+                rise(net, x, y + geometry['stripe_bottom'])
+            elif above['columns'][side] != net:
+                sys.exit('%s: %s of %s has no way out of the column' % (cell, net, unit['device'].name))
+        if any(net != column.rail for net in unit['columns'][1:-1]):
+            sys.exit('%s: inner columns of %s must be on the rail' % (cell, unit['device'].name))
+
+        # Rail columns reach the tie on a metal1 bar across the unit.
+        pairs = list(zip(geometry['columns'], unit['columns']))
+        if column.tie == 'right':
+            pairs.reverse()
+        reach = 0
+        while reach < len(pairs) and pairs[reach][1] == column.rail:
+            reach += 1
+        if any(net == column.rail for _, net in pairs[reach:]):
+            sys.exit('%s: a rail column of %s is cut off from the tie' % (cell, unit['device'].name))
+        # The generator's stripe on a rail column is left on its own, so it is lengthened to the metal2 minimum area.
+        for offset, net in pairs[:reach]:
+            draw.paint('metal2', axis + offset - STUB // 2, y + geometry['stripe_bottom'] - 30,
+                       axis + offset + STUB // 2, y + geometry['stripe_top'])
+        if reach:
+            edge = axis + pairs[reach - 1][0] + (30 if column.tie == 'left' else -30)
+            middle = y + (geometry['stripe_bottom'] + geometry['stripe_top']) // 2
+            draw.paint('metal1', tie_x + TAP_HEIGHT // 2, middle - BAR // 2, edge, middle + BAR // 2)
+
+    # GATE LINES
+    gates = {unit['device'].gate for unit in units}
+    if len(gates) != 1 or len({tuple(unit['geometry']['gates']) for unit in units}) != 1:
+        sys.exit('%s: every unit of a column must share its gate net and gate positions' % cell)
+    gate = gates.pop()
+    for gate_x, _ in units[0]['geometry']['gates']:
+        rise(gate, axis + gate_x, units[0]['y'] + units[0]['geometry']['pad_bottom'])
+
+    # TIE AND WELL
+    low = min(unit['y'] + unit['geometry']['bottom'] for unit in units)
+    high = max(unit['y'] + unit['geometry']['top'] for unit in units)
+    diffusion, contact = ('hvnsd', 'hvnsc') if column.kind == 'pmos' else ('hvpsd', 'hvpsc')
+    draw.paint(diffusion, tie_x, low, tie_x + TAP_HEIGHT, high)
+    draw.paint(contact, tie_x + 34, low + 34, tie_x + TAP_HEIGHT - 34, high - 34)
+    draw.paint('metal1', tie_x + 14, low + 14, tie_x + TAP_HEIGHT - 14, high - 14)
+    tie_centre = tie_x + TAP_HEIGHT // 2
+    draw.paint('via1', tie_centre - VIA // 2, high - 40 - VIA, tie_centre + VIA // 2, high - 40)
+    rise(column.rail, tie_centre, high - 40 - VIA - 10)
+    extent = (min(tie_x, axis + left), max(tie_x + TAP_HEIGHT, axis + right))
+    if column.kind == 'pmos':
+        draw.paint('nwell', extent[0] - WELL_MARGIN, low - WELL_MARGIN, extent[1] + WELL_MARGIN, high + WELL_MARGIN)
+    return extent[1] + margin, risers
 
 
 def stack(nets, start):
@@ -300,7 +475,7 @@ def draw_cell(cell, library):
             for unit in placed:
                 unit['x'] += shift
     for name, device in devices.items():
-        drawn = sum(drawn_fingers(row.sequence, devices, name) for row in plan['rows'])
+        drawn = sum(drawn_fingers(part.sequence, devices, name) for part in plan['rows'] + plan.get('columns', []))
         if drawn != device.ng:
             sys.exit('%s: the plan draws %d fingers of %s, the schematic has %d' % (cell, drawn, name, device.ng))
     order = plan['left'] + [net for net in plan['right'] if net not in plan['left']]
@@ -364,11 +539,18 @@ def draw_cell(cell, library):
         taps.append((row.rail, tap_y + TAP_HEIGHT // 2, left_edge, right_edge))
         bands.append((min(sd_y.values()) - PITCH, tap_y + TAP_HEIGHT, left_edge, right_edge))
 
+    # COLUMN BUSES
+    top = y - ROW_GAP
+    columns = [(column, column_units(column, devices, library)) for column in plan.get('columns', [])]
+    bus_nets = sorted({net for column, units in columns for net in column_buses(column, units)}, key=order.index)
+    bus_y, _ = stack(bus_nets, top + PITCH)
+
     # SPINES
     # A spine stands beside the rows that it serves, one pitch clear of every other spine that it runs
     # alongside, so the output spines stay short.
     def net_ys(net):
         ys = [strap_y for strap_net, strap_y, _ in straps if strap_net == net]
+        ys += [bus_y[net]] if net in bus_y else []
         return ys + [tap_y for tap_net, tap_y, _, _ in taps if tap_net == net]
 
     # An inner net on one strap needs no spine.
@@ -396,6 +578,15 @@ def draw_cell(cell, library):
             taken.append((x, low, high, net))
             spine_x.setdefault(net, []).append(sign * x)
             draw.paint('metal2', sign * x - STRAP // 2, low, sign * x + STRAP // 2, high)
+
+    # COLUMNS
+    start = max([x for xs in spine_x.values() for x in xs] + [band[3] for band in bands]) + CHANNEL_GAP
+    for index, (column, units) in enumerate(columns):
+        if index:
+            start += COLUMN_SPACE
+        start, risers = draw_column(cell, column, units, start, top, bus_y, draw)
+        straps += risers
+
     unplaced = {net for net, _, _ in straps} - set(spine_x)
     if unplaced:
         sys.exit('%s: no spine for %s' % (cell, ', '.join(sorted(unplaced))))
@@ -442,6 +633,10 @@ def main(cells):
         for row in PLANS[cell]['rows']:
             units = expand(row.sequence, devices)
             for name, count in units + [(units[0][0], 1), (units[-1][0], 1)]:
+                _, device, count = slot(name, count, devices)
+                keys.add((device.kind, device.finger_w, device.l, count))
+        for column in PLANS[cell].get('columns', []):
+            for name, count in expand(column.sequence, devices):
                 device = devices[name]
                 keys.add((device.kind, device.finger_w, device.l, count))
     library = generate(sorted(keys))

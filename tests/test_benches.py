@@ -1,5 +1,6 @@
 """The benches' own measurements, run by signoff sim on ideal stand-in cells whose answers are known."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -8,6 +9,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+# Each pytest-xdist worker keeps configurations and run folders of its own.
+WORKER = os.environ.get("PYTEST_XDIST_WORKER", "main")
 
 
 def configuration(name, planted=()):
@@ -15,7 +18,7 @@ def configuration(name, planted=()):
     text = (CASES / "ideal.toml").read_text()
     for cell, stem in planted:
         text += f'\n[[cell]]\nname = "{cell}"\nschematic = "tests/cases/planted/{stem}.spice"\n'
-    path = ROOT / "build" / "tests" / f"{name}.toml"
+    path = ROOT / "build" / "tests" / f"{name}-{WORKER}.toml"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path.relative_to(ROOT)
@@ -210,7 +213,7 @@ def test_figures_of_a_detector_that_never_trips_are_not_printed(bench, names, pl
 # REFERENCE WATCH
 def simulated(name, bench):
     """Whether ngspice got as far as an analysis in the last run of a bench, so that a failure is the circuit's own."""
-    log = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench / "typical" / "run.log"
+    log = ROOT / "build" / "signoff" / f"{name}-{WORKER}.sim.{bench}" / "spec" / bench / "typical" / "run.log"
     return log.exists() and "No. of Data Rows" in log.read_text()
 
 

@@ -145,19 +145,6 @@ C {lab_pin.sym} 1780 200 0 0 {name=l97 lab=fast}
 C {lab_pin.sym} 1820 170 0 1 {name=l98 lab=fastb}
 C {lab_pin.sym} 1820 230 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1820 200 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 500 0 0 {name=Cfastb model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1800 470 0 0 {name=l101 lab=fastb}
-C {lab_pin.sym} 1800 530 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 500 0 0 {name=Cfast_gate model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1900 470 0 0 {name=l103 lab=fast_gate}
-C {lab_pin.sym} 1900 530 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 500 0 0 {name=Cmicro_leg model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2000 470 0 0 {name=l105 lab=micro_leg}
-C {lab_pin.sym} 2000 530 0 0 {name=l106 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 500 0 0 {name=Ciref model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2100 470 0 0 {name=l107 lab=iref}
-C {lab_pin.sym} 2100 530 0 0 {name=l108 lab=vss}
-T {wire loads} 1800 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=Sground l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 400 0 0 {name=l200 lab=fastb}
 C {lab_pin.sym} 320 370 0 1 {name=l201 lab=fast_gate}

@@ -50,12 +50,6 @@ C {lab_pin.sym} 580 100 0 0 {name=l29 lab=hyst}
 C {lab_pin.sym} 620 70 0 1 {name=l30 lab=hystb}
 C {lab_pin.sym} 620 100 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 620 130 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 300 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 100 270 0 0 {name=l33 lab=first}
-C {lab_pin.sym} 100 330 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 300 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 500 270 0 0 {name=l35 lab=hyst}
-C {lab_pin.sym} 500 330 0 0 {name=l36 lab=vss}
 T {first inverter, 1u NMOS for the rising reset edge, light on the comparator} -60 -180 0 0 0.2 0.2 {}
 T {reset inverter, 4u PMOS and 2u NMOS: 50 fF and the pin wire} 140 -180 0 0 0.2 0.2 {}
 T {hyst inverter: the switch gate and the hystb inverter} 340 -180 0 0 0.2 0.2 {}

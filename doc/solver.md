@@ -1,0 +1,26 @@
+# Solver options
+
+Every bench of both configurations runs with one set of ngspice options, the `[spice]` options of signoff/polder_watch.toml:
+
+```
+.options method=gear reltol=1e-4 itl1=1000 gmin=1e-11 rshunt=1e12
+```
+
+A simulation of the IP in a larger netlist needs the same set. Without `rshunt` the operating point can fail at ss and -40 C, and ngspice then falls back to a transient start that leaves the comparator and the watch in whatever state their leakage favours.
+
+## Nodes held by leakage
+
+We looked for nodes that, at cold, have nothing but the leakage of off devices to hold them. The search ran operating points of the whole detector (schematics, ss, -40 C, vdd 3.0 V and 3.6 V, both modes) with and without a 1 TOhm shunt from every node, in four states: rail healthy (1.2 V), rail low (1.0 V), vref at 0 V, and iref open. A node that moved by more than 5 mV for 1 pA of shunt current has a source impedance above 5 GOhm. No node of any leaf connects only to gates and capacitor plates, so none floats in the structural sense.
+
+| Node | State | Without shunt (V) | With shunt (V) | What it is |
+|---|---|---|---|---|
+| watch lost_ref | reference present, 3.0 V | 2.573 | 2.476 | Mlost_ref is a diode with no current while Mpin_clear is off |
+| watch nand | vref at 0 V, 3.6 V | 1.743 | 0.004 | middle of the NAND's NMOS stack with both devices off |
+| comparator ready_src | vref at 0 V | 1.34 to 1.61 | 0.27 to 0.44 | between Mready and Mpermit, with Mpermit off |
+| every bias line | iref open | | | vbp, vbn, the watch bias and the nodes they set |
+
+- The first three nodes move no output. Mlost_up stays off at either voltage of lost_ref, and the other two sit below devices that are off. They are left as drawn, and the shunt holds them.
+- With iref open nothing in the detector is biased, and every bias line settles where the leakages of its diode and its legs balance. Reset stays asserted in both solutions, through the starved output inverter, but the watch's output is high without the shunt and low with it at 3.0 V. Without the shunt all four of these operating points (3.0 V and 3.6 V, both modes) failed gmin and source stepping and took the transient fallback. With it every one converged at the first Newton iteration.
+- The shunt moves the tap by -0.2 mV and ref by -0.06 mV at a 1.2 V rail (ss, -40 C), about +0.2 mV on the falling threshold, and the watch's level node by -1.6 to -2.0 mV. The slow copy of the reference sits 1.2 mV low, against its 54 mV window.
+
+The decks with their own options went with this change: ref_watch_level and ref_watch_level_micro had `rshunt=1e12 reltol=1e-3`, and fast_setup, rail_collapse and ref_late had `noopiter`.
