@@ -434,16 +434,17 @@ def spread(counts, length):
 
 
 def string_row(devices):
-    # The row is its own mirror about one Rt unit at the centre, so a linear gradient along it
-    # leaves the sum of every segment, and so both ratios, unchanged.
+    # The row is its own mirror about one unit at the centre, of the one segment with an odd count
+    # (Rt), so a linear gradient along it leaves the sum of every segment, and so both ratios, unchanged.
     string = sorted((name for name in devices if name[0] == 'R' and name[1:].isdigit()), key=lambda name: int(name[1:]))
     ends = [devices[name][1][1] for name in string]
     counts = {'T': ends.index('tap') + 1, 'B': ends.index('h') - ends.index('tap'), 'H': len(string) - ends.index('h') - 1,
               'R': sum(name.startswith('RR') for name in devices)}
-    if counts['T'] % 2 == 0 or any(count % 2 for letter, count in counts.items() if letter != 'T'):
-        sys.exit('divider: the mirrored row needs an odd Rt and an even Rb, Rh and reference filter')
+    odd = [letter for letter, count in counts.items() if count % 2]
+    if len(odd) != 1:
+        sys.exit('divider: a mirrored row needs exactly one segment with an odd count, here %s' % (odd or 'none'))
     half = spread({letter: count // 2 for letter, count in counts.items()}, sum(counts.values()) // 2)
-    return half[::-1] + 'T' + half
+    return half[::-1] + odd[0] + half
 
 
 def parts(devices):
