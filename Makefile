@@ -22,6 +22,7 @@ build/netlist/%.spice: xschem/%.sch
 layout: netlists
 	python3 layout/core.py
 	python3 layout/arrays.py
+	python3 layout/watch.py
 
 layout-png: layout
 	signoff extract signoff/core.toml

@@ -68,7 +68,7 @@ def read_netlist(cell):
     for line in (NETLIST / (cell + '.spice')).read_text().splitlines():
         if line.startswith('.subckt'):
             ports = line.split()[2:]
-        match = re.match(r'X(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_hv_(nmos|pmos)\s+(.*)', line)
+        match = re.match(r'X([\w\[\]]+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_hv_(nmos|pmos)\s+(.*)', line)
         if match:
             params = dict(re.findall(r'(\w+)=([0-9.e+-]+)', match[7]))
             devices[match[1]] = Device(match[1], match[6], match[2], match[3], match[4], match[5],
@@ -457,8 +457,10 @@ def stack(nets, start):
     return ys, y - start
 
 
-def draw_cell(cell, library):
+def draw_cell(cell, library, inner=()):
+    # Inner nets listed in inner get a spine and a label as a port does.
     ports, devices = read_netlist(cell)
+    ports = ports + [net for net in inner if net not in ports]
     plan = PLANS[cell]
     draw = Drawing()
     rows = [place_row(row, devices, library) for row in plan['rows']]
@@ -626,19 +628,25 @@ def run_magic(lines, name):
     return result.stdout
 
 
+def unit_keys(plan, devices):
+    keys = set()
+    for row in plan['rows']:
+        units = expand(row.sequence, devices)
+        for name, count in units + [(units[0][0], 1), (units[-1][0], 1)]:
+            _, device, count = slot(name, count, devices)
+            keys.add((device.kind, device.finger_w, device.l, count))
+    for column in plan.get('columns', []):
+        for name, count in expand(column.sequence, devices):
+            device = devices[name]
+            keys.add((device.kind, device.finger_w, device.l, count))
+    return keys
+
+
 def main(cells):
     keys = set()
     for cell in cells:
         _, devices = read_netlist(cell)
-        for row in PLANS[cell]['rows']:
-            units = expand(row.sequence, devices)
-            for name, count in units + [(units[0][0], 1), (units[-1][0], 1)]:
-                _, device, count = slot(name, count, devices)
-                keys.add((device.kind, device.finger_w, device.l, count))
-        for column in PLANS[cell].get('columns', []):
-            for name, count in expand(column.sequence, devices):
-                device = devices[name]
-                keys.add((device.kind, device.finger_w, device.l, count))
+        keys |= unit_keys(PLANS[cell], devices)
     library = generate(sorted(keys))
     script = ['drc off']
     for cell in cells:

@@ -2,7 +2,8 @@ import klayout.db as db
 
 from view import styled_view
 
-CELLS = ['preamp_stage1', 'preamp_stage2', 'preamp_stage3', 'preamp_stage4', 'comparator']
+CELLS = ['preamp_stage1', 'preamp_stage2', 'preamp_stage3', 'preamp_stage4', 'comparator', 'bias', 'output_driver',
+         'divider', 'watch']
 WIDTH = 900
 
 for cell in CELLS:
