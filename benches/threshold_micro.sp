@@ -17,12 +17,15 @@ xdut vdd 0 rail vref iref fast reset polder_watch
 save v(rail) v(reset) v(vdd)
 
 * Each sweep starts where only one state exists, so the latched branch is followed to its fold.
-dc vrail 1.13 1.05 -0.2m
+* The sweeps stop short of 1.05 V and 1.13 V, where a threshold beyond them (falling below 1.06 V,
+* or rising above 1.125 V, 30 mV of hysteresis) lies outside its row's limits and prints nothing.
+* They keep the 0.2 mV grid of the full sweeps, so every threshold within them reads the same.
+dc vrail 1.13 1.06 -0.2m
 let half = v(vdd)[0] / 2
 set half = $&half
 meas dc falling_v find v(rail) when v(reset)=$half rise=1
 
-dc vrail 1.05 1.13 0.2m
+dc vrail 1.06 1.125 0.2m
 meas dc rising_v find v(rail) when v(reset)=$half fall=1
 
 let hysteresis_mv = (rising_v - dc1.falling_v) * 1000

@@ -4,10 +4,12 @@ from view import styled_view
 
 CELLS = ['preamp_stage1', 'preamp_stage2', 'preamp_stage3', 'preamp_stage4', 'comparator', 'bias', 'output_driver',
          'divider', 'watch']
+# Cells with rhigh are judged from the GDS that their script writes, and the others from Magic's.
+SCRIPT_GDS = {'divider', 'watch'}
 WIDTH = 900
 
 for cell in CELLS:
-    view = styled_view('build/extracted/%s.gds' % cell)
+    view = styled_view(('build/layout/%s.gds' if cell in SCRIPT_GDS else 'build/extracted/%s.gds') % cell)
     view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
     height = int(WIDTH * box.height() / box.width())

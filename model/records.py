@@ -12,12 +12,12 @@ import detector  # noqa: E402
 import extract  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "signoff/polder_watch.toml"
+CONFIG = "model/records.toml"
 OVERDRIVES_MV = (5, 7, 10, 15, 20, 30, 50, 70, 100, 150, 200)
 POINTS_MV = (5, 10, 20, 50, 100, 200)  # transistor points, typical
 TEMPERATURES = (-40, -15, 27, 65, 105)
 STEP_AT = {"fast": "50n", "micro": "2u"}
-NETLIST = "extracted core, schematic divider, bias and output driver"
+NETLIST = "every leaf extracted"
 
 
 def sim(out, *arguments, jobs):

@@ -12,7 +12,7 @@ import extract  # noqa: E402
 
 RECORDS = ROOT / 'build' / 'records'
 RUNS = RECORDS / 'runs'
-CONFIG = RECORDS / 'datasheet.toml'
+CONFIG = ROOT / 'model' / 'records.toml'
 CORNERS = ['typical', 'slow_cold', 'slow_hot', 'fast_hot']
 MODES = ['fast', 'micro']
 DIRECTIONS = ['falling', 'rising']
@@ -35,13 +35,6 @@ CONDITIONS = re.compile(r'^\* run at (\w+), ([0-9.]+) V, (-?[0-9.]+) C')
 
 def fail(message):
     sys.exit('transistor_records: ' + message)
-
-
-def write_config():
-    RECORDS.mkdir(parents=True, exist_ok=True)
-    text = (ROOT / 'signoff' / 'polder_watch.toml').read_text()
-    text += '\n# DATASHEET\n[[bench]]\nname = "transfer"\ndeck = "benches/transfer.sp"\n'
-    CONFIG.write_text(text)
 
 
 def simulate(name, bench, expected, arguments):
@@ -172,7 +165,7 @@ def bias_startup():
 
 
 def main():
-    write_config()
+    RECORDS.mkdir(parents=True, exist_ok=True)
     bias_startup()
     results = {}
     for name, bench, sweep, expected, arguments in SIMULATIONS:

@@ -4,7 +4,7 @@ The first cut met every row on the schematic but left almost nothing for extract
 
 ## Delay
 
-benches/response_split.sp runs the response_fast step and times every block from the rail crossing 1.08 V. Each differential signal is timed where it crosses zero, and the comparator output and reset where they pass vdd/2. The figures are for slow_hot, the worst corner, in fast mode, from `signoff sim signoff/polder_watch.toml response_split --corner slow_hot` (with `--schematic` for the schematic columns). The first cut was run from a checkout of its own commit with the same testbench.
+benches/response_split.sp runs the response_fast step and times every block from the rail crossing 1.08 V. Each differential signal is timed where it crosses zero, and the comparator output and reset where they pass vdd/2. The figures are for slow_hot, the worst corner, in fast mode, from `signoff sim model/records.toml response_split --corner slow_hot` (with `--schematic` for the schematic columns). The first cut was run from a checkout of its own commit with the same testbench.
 
 | Part | First cut, schematic (ns) | Now, schematic (ns) | Now, extracted core (ns) |
 |---|---|---|---|
@@ -26,7 +26,7 @@ The schematic meets the 8.5 ns aim (8.42 ns). The extracted core does not (8.68 
 
 ## Current
 
-benches/current_split.sp gives each block its own supply with the rail at 1.2 V and reset low, in each mode. Typical corner, `signoff sim signoff/polder_watch.toml current_split --corner typical`, the first cut again from its own checkout. The divider draws from the rail and is counted in the rows.
+benches/current_split.sp gives each block its own supply with the rail at 1.2 V and reset low, in each mode. Typical corner, `signoff sim model/records.toml current_split --corner typical`, the first cut again from its own checkout. The divider draws from the rail and is counted in the rows.
 
 | Block | First cut, fast (uA) | Now, fast (uA) | First cut, micropower (uA) | Now, micropower (uA) |
 |---|---|---|---|---|
