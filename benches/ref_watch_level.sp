@@ -7,6 +7,10 @@ vrail rail_source 0 1.2
 rrail rail_source rail 2
 vvref vref_source 0 pwl(0 0.75 20u 0.75 2.62m 0.49)
 rvref vref_source vref 1k
+* The reference's decoupling at the pin. Fed through 1 kOhm alone, the pin node stopped one
+* micropower run (fast_hot, sample 7) at the trip with a timestep too small. 10 ns of filter is
+* nothing against the ramp.
+cvref vref 0 10p
 iiref 0 iref 1u
 rfast vdd fast 100
 creset reset 0 50f

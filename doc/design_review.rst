@@ -8,7 +8,7 @@ given only the specification and the changed plan, added R16 to R20 and R21 to R
 added R25 and R26. The plan for the reference watch and the drawn detector was read once more, which gave
 W1 to W4, and a review of the drawn core gave V4. The watch as built departs from that plan, so its
 changed plan went to one more fresh reader, whose cases are W5 to W8; W9 came from the crossings run
-of the built cell. Each case below was fixed in
+of the built cell. A review of the built watch gave S1 to S3. Each case below was fixed in
 the circuit or the benches, or is carried as an open item. The last column names the run that shows the
 case, and says where that run has not been made yet.
 
@@ -345,3 +345,32 @@ case, and says where that run has not been made yet.
        short dip of the pin below the level skip the slow copy's delay, so it was not adopted (design
        failure notes). The hold is on the safe side, and the datasheet states it.
      - watch block testbench at fast_wcs (power_up_lowest_v), `make crossings`, not gated
+   * - S1
+     - With the sign-off options, a 15 ns rail droop at ss, 3.0 V, -40 C stopped at its first time
+       point, and at ss, 3.6 V, -40 C decks with iref or vref lost lost their operating point and took
+       the transient fallback, after which reset never rose. A deck of six detectors with one pin
+       faulted in each lost its operating point at typical. The sign-off benches passed only on solver
+       options of their own.
+     - high
+     - One set of options for every bench, with 1 TOhm from every node (rshunt). The search for nodes
+       held only by leakage at cold found no structurally floating node; the watch's lost_ref and nand
+       and the comparator's ready_src are held by off devices in some states, and with iref open every
+       bias line is. None moves an output, so the circuit is unchanged (the solver notes). The
+       watch-level decks then lost convergence at the trip with every leaf extracted and now ramp the
+       reference instead (design failure notes).
+     - every sign-off bench at every corner in the sign-off run, with no transient-fallback note; the
+       integration decks at the eight crossings (`make crossings`); the README's solver options
+   * - S2
+     - CI took 2372 s and 131 minutes of CPU time before four more leaves were extracted, and a later
+       machine may have 2 cores.
+     - medium
+     - Repeated work cut, no row: the threshold and watch-level sweeps end at their rows' ranges, the
+       three benches that no row reads run only for the records (model/records.toml), and the tests
+       run in parallel. .ci/run prints its wall and CPU time against 30 minutes on 8 cores and 150
+       minutes.
+     - .ci/run's closing lines
+   * - S3
+     - The README's schematic column was made before the watch for most rows.
+     - low
+     - Made again in full, from the same commit as the column with every leaf extracted.
+     - README results table

@@ -1,39 +1,14 @@
 """The benches' own measurements, run by signoff sim on ideal stand-in cells whose answers are known."""
 
-import os
-import re
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-# Each pytest-xdist worker keeps configurations and run folders of its own.
-WORKER = os.environ.get("PYTEST_XDIST_WORKER", "main")
-
-
-def configuration(name, planted=()):
-    """The ideal stand-ins, with some cells swapped for planted ones: (cell, file stem) pairs."""
-    text = (CASES / "ideal.toml").read_text()
-    for cell, stem in planted:
-        text += f'\n[[cell]]\nname = "{cell}"\nschematic = "tests/cases/planted/{stem}.spice"\n'
-    path = ROOT / "build" / "tests" / f"{name}-{WORKER}.toml"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path.relative_to(ROOT)
+import stand_ins
 
 
 def simulate(bench, name="ideal", planted=()):
-    """(exit code, {figure: value}) of one bench at the typical corner, read from the line that signoff sim prints first."""
-    done = subprocess.run(["signoff", "sim", str(configuration(name, planted)), bench, "--corner", "typical", "--samples", "0"],
-                          cwd=ROOT, capture_output=True, text=True, timeout=600)
-    first = (done.stdout.splitlines() or [""])[0]
-    figures = {}
-    if first.startswith(f"{bench} typical") and ":" in first:
-        for key, value in re.findall(r"(\w+)=([-+]?\d+(?:\.\d*)?(?:e[-+]?\d+)?)(?=, |$)", first.partition(": ")[2]):
-            figures[key] = float(value)
-    return done.returncode, figures
+    """One bench on the ideal stand-ins, with some cells swapped for planted ones: (cell, file stem) pairs."""
+    cells = [(cell, f"tests/cases/planted/{stem}.spice") for cell, stem in planted]
+    return stand_ins.simulate("ideal.toml", bench, name, cells)
 
 
 # THRESHOLDS
@@ -211,10 +186,7 @@ def test_figures_of_a_detector_that_never_trips_are_not_printed(bench, names, pl
 
 
 # REFERENCE WATCH
-def simulated(name, bench):
-    """Whether ngspice got as far as an analysis in the last run of a bench, so that a failure is the circuit's own."""
-    log = ROOT / "build" / "signoff" / f"{name}-{WORKER}.sim.{bench}" / "spec" / bench / "typical" / "run.log"
-    return log.exists() and "No. of Data Rows" in log.read_text()
+simulated = stand_ins.simulated
 
 
 # The slow copy, 8.001 MOhm with the pin resistor and 2.1 pF, charges towards 0.7999 V and passes

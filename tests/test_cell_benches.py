@@ -1,43 +1,14 @@
-import os
-import re
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-# Each pytest-xdist worker keeps configurations and run folders of its own.
-WORKER = os.environ.get("PYTEST_XDIST_WORKER", "main")
-
-
-def configuration(name, cells=()):
-    """tests/cases/cells.toml with some cells read from other files: (cell, schematic) pairs."""
-    text = (CASES / "cells.toml").read_text()
-    for cell, schematic in cells:
-        text += f'\n[[cell]]\nname = "{cell}"\nschematic = "{schematic}"\n'
-    path = ROOT / "build" / "tests" / f"cells_{name}-{WORKER}.toml"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path.relative_to(ROOT)
+import stand_ins
 
 
 def simulate(bench, name="stand_ins", cells=()):
-    """(exit code, {figure: value}) of one bench at the typical corner, from the first line that signoff sim prints."""
-    done = subprocess.run(["signoff", "sim", str(configuration(name, cells)), bench, "--corner", "typical", "--samples", "0"],
-                          cwd=ROOT, capture_output=True, text=True, timeout=600)
-    first = (done.stdout.splitlines() or [""])[0]
-    figures = {}
-    if first.startswith(f"{bench} typical") and ":" in first:
-        for key, value in re.findall(r"(\w+)=([-+]?\d+(?:\.\d*)?(?:e[-+]?\d+)?)(?=, |$)", first.partition(": ")[2]):
-            figures[key] = float(value)
-    return done.returncode, figures
+    return stand_ins.simulate("cells.toml", bench, f"cells_{name}", cells)
 
 
 def simulated(name, bench):
-    """Whether ngspice got as far as an analysis, so that a missing figure is the circuit's own doing."""
-    log = ROOT / "build" / "signoff" / f"cells_{name}-{WORKER}.sim.{bench}" / "spec" / bench / "typical" / "run.log"
-    return log.exists() and "No. of Data Rows" in log.read_text()
+    return stand_ins.simulated(f"cells_{name}", bench)
 
 
 def stand_in(name):

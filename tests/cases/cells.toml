@@ -5,7 +5,7 @@ cells = ["divider", "bias", "output_driver", "watch"]
 schematic = "tests/cases/cells/{cell}.spice"
 
 [spice]
-options = "method=gear reltol=1e-4 itl1=1000 gmin=1e-11 rshunt=1e12"
+options = "method=gear reltol=1e-4 itl1=1000 gmin=1e-11 rshunt=1e12 noopiter"
 
 # BENCHES
 [[bench]]

@@ -1,6 +1,10 @@
-# Core layout
+# Layout
 
-The four preamplifier stages and the comparator are drawn in Magic by layout/core.py, which `make layout` runs after the netlists. The script reads every device size from build/netlist/CELL.spice and places each device as one or more units in rows. A unit is one device from the PDK's Magic generator with nf fingers (guard 0, gate contacts on top only), so its fingers share source and drain. LVS merges the parallel fingers of all units of a device into its one schematic device with ng fingers. The script holds only a placement plan and one wiring scheme, so a change of width or length in a schematic needs no change in the script. It stops if a plan draws a different number of fingers of a device than the schematic has. `make layout` writes build/layout/CELL.mag and CELL.gds, and `make layout-png` renders the pictures under doc/layout from the GDS that `signoff extract` writes.
+Every leaf of the detector is drawn by a script, and `make layout` runs them after the netlists. layout/core.py draws the MOS cells (the four preamplifier stages, the comparator, the bias cell and the output driver) and the MOS rows of the watch. layout/arrays.py holds the rhigh and cmim arrays and draws the divider, and layout/watch.py draws the reference watch from both. signoff/core.toml judges the nine drawn cells.
+
+## MOS cells
+
+The MOS cells are drawn in Magic by layout/core.py. The script reads every device size from build/netlist/CELL.spice and places each device as one or more units in rows. A unit is one device from the PDK's Magic generator with nf fingers (guard 0, gate contacts on top only), so its fingers share source and drain. LVS merges the parallel fingers of all units of a device into its one schematic device with ng fingers. The script holds only a placement plan and one wiring scheme, so a change of width or length in a schematic needs no change in the script. It stops if a plan draws a different number of fingers of a device than the schematic has. `make layout` writes build/layout/CELL.mag and CELL.gds, and `make layout-png` renders the pictures under doc/layout from the GDS that `signoff extract` writes.
 
 ## Wiring scheme
 
@@ -45,6 +49,48 @@ Rows are listed from top to bottom. A, B are the two sides of a pair.
 - The dummies of the pair row are tied to common, not vdd, because a p+ region on vdd inside the common-source well would forward-bias the well junction.
 - Rows 4 to 6 of the comparator are flush right, with the decision devices at their right ends beside the decision spine. The output inverter has a row of its own below the pull-up, so the decision gate straps of M11 and M12 lie in the channels next to the drain straps of Mpull. Note that load_inn also drives the gates of M8 in row 4, so it carries one strap more than load_inp.
 
+### Bias cell and output driver
+
+The bias cell has three rows and two columns. The PMOS row on vdd holds Mvbp in two single-finger halves around Mvbn_feed, an inner dummy, and the fast-pin inverter's PMOS. The NMOS mirror row holds Mref between the two halves of Mfast, with dummies at both ends. The third row holds Mvbn, an inner dummy, the mode switches Smicro, Sground and Sfast and the inverter's NMOS. The inner dummies keep the inverter and the switches off the ends of the mirror devices.
+
+- The micropower stack Mmicro1 to Mmicro15 is one column right of the spines, 2.85 um from device to device. Each series node runs on Metal2 just outside its stripe, on alternate sides, and iref is one straight Metal2 line through all the gate pads. A p+ tie runs the height of the column.
+- Mdecouple stands beside it as three two-finger units in a well of its own, with Metal1 bars to its n+ tie.
+- The column nets reach their spines over Metal3 buses above the top row.
+
+The output driver is one PMOS row (M1, M5, M3, M7) over one NMOS row (M2, M6, M4, M8), with the input and first on the left and the outputs on the right.
+
+## Resistor and capacitor arrays
+
+layout/arrays.py draws rhigh units (w 0.5 um, l 30.78 um, from the kit's generator with bar 0) side by side on a 1.5 um pitch, each row with a dummy on vss at both ends. A segment's units are chained by Metal3 tracks above and below the row, and a chain continues from row to row. The capacitors are square cap_cmim cells from the generator (guard 0) in a grid with a ring of dummy cells on vss, top plates bridged on TopMetal1 and bottom plates joined by Metal5 tabs, each group reaching Metal4 through a via stack in the gap before the ring. The MIM sits between Metal5 and TopMetal1, so the capacitor arrays stand over the resistor rows, whose wiring is on Metal1 to Metal3.
+
+Magic writes rhigh without the EXTBlock (111/0) and nSD (7/0) layers, so the scripts add them over each resistor body in a copy of Magic's GDS (CELL_raw.gds to CELL.gds). The configurations judge that GDS, not the .mag.
+
+A linear gradient of sheet resistance cancels in a ratio to first order when every segment of the ratio has its centroid at the same point. arrays.py computes the shift of a threshold for a given gradient from the unit centres of the drawing, and each script prints it for 1% per 100 um in x and in y.
+
+### Divider
+
+The 97 rhigh units of the string and the reference filter stand in one row with a dummy at each end, under the middle of the capacitor array. Rt (21 units), Rb (56), Rh (4) and the reference filter (16) are spread evenly along the row, which is its own mirror about one Rt unit at its centre. rail, h and vref reach Metal2 spines on the left of the row, tap, vss and ref on the right.
+
+The capacitor array is 3 by 6 cells at a 20.6 um pitch inside a ring of 17.27 um dummies:
+
+| Row | Cells |
+|---|---|
+| 1 | Ch Ch Ch Ct Ct Cr |
+| 2 | Ch Ch Ch Ch Cr Cr |
+| 3 | Ch Ch Ch Ct Ct Cr |
+
+The reference filter's cells keep their 18.70 um side, so its tuned 2.1 pF and its kick match are unchanged. Cb, CL1, CK2 and CK1 stand in a column on the right, with the switches M1 and M2 and their p+ tie below them. Top plates are on tap, h and ref, bottom plates on rail and vss.
+
+From the placement, a gradient of 1% per 100 um moves the falling and rising thresholds by 0.000 mV in x and in y (printed by `make layout`). The same units in the schematic's order would move the falling threshold by -1.70 mV in x.
+
+### Reference watch
+
+The watch is built from the top down: four MOS rows drawn by core.py (a PMOS row on vdd, the window pair in its own well on common_late, and two NMOS rows), a band of Metal3 lines, one a net, joining the row spines to the arrays, then the rhigh array of 4 rows of 70 units, with the capacitor array over its upper rows and Metal4 trunks on both sides.
+
+- The k = 0.19 string (162 units above level, 38 below) is spread so that its two parts share one centroid: every row holds its share of RB (10, 9, 9 and 10 units) spread through RT, and rows 3 and 4 are rows 2 and 1 reversed. The slow copy of the reference filter takes 10 units at each row end. From the placement, a gradient of 1% per 100 um moves the watch level by 0.000 mV in x and in y. The same array filled in reading order with RB as one block would move it by +0.71 mV in x and -2.53 mV in y.
+- The capacitor array is CS (4 cells), CB (4) and CT in a 3 by 3 grid inside a ring of 16 dummies of CS size on vss. Cbias, Cgate and Clate stand in a row below it.
+- The window pair reads Mlate_pin finger, Mlate_slow, Mlate_pin finger, so the two sides of the 4:1 pair share one centroid. Its dummies are tied to common_late.
+
 ## Areas
 
 Each area is the bounding box reported by the lvs check as CELL.area_um2.
@@ -56,6 +102,13 @@ Each area is the bounding box reported by the lvs check as CELL.area_um2.
 | preamp_stage3 | 3989 |
 | preamp_stage4 | 3295 |
 | comparator | 5703 |
+| bias | 3194 |
+| output_driver | 608 |
+| divider | 20276 |
+| watch | 30295 |
+| all nine | 78305 |
+
+The leaves alone take 78,300 um2 against the plan's 55,000 um2 for the whole detector. The divider's capacitor array with its ring (196 by 103 um) is about a third larger than planned, and the watch, which the plan put under the divider's capacitor array, is a cell of its own with arrays of its own. The MOS rows of the watch are about 120 um wide because of its long devices (up to 32 um).
 
 The widest row (the tail) sets the width of each stage. The comparator is taller than the stages because it has eight rows. The permit devices of the reference watch added 12.2 um of height (5035 to 5703 um2). Mpermit_up has a short row of its own at the bottom, because a watch_ok gate strap in the row of Mready_load would have made that row taller and lengthened the decision spine that crosses it.
 

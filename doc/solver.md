@@ -3,10 +3,10 @@
 Every bench of both configurations runs with one set of ngspice options, the `[spice]` options of signoff/polder_watch.toml:
 
 ```
-.options method=gear reltol=1e-4 itl1=1000 gmin=1e-11 rshunt=1e12
+.options method=gear reltol=1e-4 itl1=1000 gmin=1e-11 rshunt=1e12 noopiter
 ```
 
-A simulation of the IP in a larger netlist needs the same set. Without `rshunt` the operating point can fail at ss and -40 C, and ngspice then falls back to a transient start that leaves the comparator and the watch in whatever state their leakage favours.
+A simulation of the IP in a larger netlist needs the same set. Without `rshunt` the operating point can fail at ss and -40 C, and ngspice then falls back to a transient start that leaves the comparator and the watch in whatever state their leakage favours. `noopiter` sends every operating point straight to gmin stepping. With every leaf extracted the direct iterations failed in most decks after all of their 1000 steps, and skipping them took the operating point of a threshold deck from 7.4 s to 2.4 s.
 
 ## Nodes held by leakage
 
@@ -23,4 +23,4 @@ We looked for nodes that, at cold, have nothing but the leakage of off devices t
 - With iref open nothing in the detector is biased, and every bias line settles where the leakages of its diode and its legs balance. Reset stays asserted in both solutions, through the starved output inverter, but the watch's output is high without the shunt and low with it at 3.0 V. Without the shunt all four of these operating points (3.0 V and 3.6 V, both modes) failed gmin and source stepping and took the transient fallback. With it every one converged at the first Newton iteration.
 - The shunt moves the tap by -0.2 mV and ref by -0.06 mV at a 1.2 V rail (ss, -40 C), about +0.2 mV on the falling threshold, and the watch's level node by -1.6 to -2.0 mV. The slow copy of the reference sits 1.2 mV low, against its 54 mV window.
 
-The decks with their own options went with this change: ref_watch_level and ref_watch_level_micro had `rshunt=1e12 reltol=1e-3`, and fast_setup, rail_collapse and ref_late had `noopiter`.
+The decks with their own options went with this change: ref_watch_level and ref_watch_level_micro had `rshunt=1e12 reltol=1e-3`, and fast_setup, rail_collapse and ref_late had `noopiter`, which every deck now has.

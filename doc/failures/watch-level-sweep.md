@@ -15,3 +15,9 @@ At the watch level one step of 1 mV flips the whole chain from the pin sense to 
 ## Fix
 
 One detector a deck: ref_watch_level holds the fast-mode detector and ref_watch_level_micro the micropower one, each with the shunt and reltol of 1e-3. In the sign-off run of the extracted core all 248 sweeps of the two decks then ran to the end, two of them with gmin stepping at one point; one start at 0.80 V (micropower mode, slow_cold, sample 10) took the transient fallback, and its level, 0.5775 V, equals the fast-mode deck's for the same sample. Each deck runs in about 12 s, against about 70 s for the deck with both modes. The two modes gave the same level in each of the 124 pairs of runs, as the watch and its permit are the same hardware in both.
+
+## Drawn watch
+
+With every leaf extracted and the solver options shared by all benches (doc/solver.md), the fast-mode sweep failed again, nominal at slow_cold: Newton's method, gmin stepping and source stepping all failed at 0.572 V, where the pin sense sat half way through its trip (pin_ok at 1.5 V), and the transient fallback took over. The level read was 0.5725 V. With itl2 raised to 1000 the sweep converged by source stepping instead, but read 0.5535 V, because the solution found at 0.571 V had the level node 16 mV low and the pin sense off again, while the micropower deck read 0.5715 V. A DC sweep through this trip is not a trustworthy measure of the watch level.
+
+Both decks now ramp the reference down at 0.1 mV/us from 0.75 V to 0.49 V in a transient. Every run started from a converged operating point, and the two modes read the same level to 0.01 mV at typical, slow_cold and fast_hot. The ramp reads the level low by the slope times the watch's response: 0.6192 V against 0.6235 V from the DC sweep at typical (4.3 mV), 0.5678 V against 0.5715 V at slow_cold and 0.6703 V against 0.6755 V at fast_hot, which leaves the upper bound of 0.72 V at least 45 mV away. A run takes 13 to 17 s.
