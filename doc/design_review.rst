@@ -355,11 +355,12 @@ case, and says where that run has not been made yet.
      - One set of options for every bench, with 1 TOhm from every node (rshunt). The search for nodes
        held only by leakage at cold found no structurally floating node; the watch's lost_ref and nand
        and the comparator's ready_src are held by off devices in some states, and with iref open every
-       bias line is. None moves an output, so the circuit is unchanged (the solver notes). The
-       watch-level decks then lost convergence at the trip with every leaf extracted and now ramp the
-       reference instead (design failure notes).
+       bias line is. None moves an output, so the circuit is unchanged (solver notes). The
+       watch-level sweeps still take the transient fallback in 3 of 248 runs, and with the extracted
+       watch they failed at its trip (design failure notes), so S1 stays open.
      - every sign-off bench at every corner in the sign-off run, with no transient-fallback note; the
-       integration decks at the eight crossings (`make crossings`); the README's solver options
+       integration decks at the eight crossings (`make crossings`, not run yet); the README's solver
+       options
    * - S2
      - CI took 2372 s and 131 minutes of CPU time before four more leaves were extracted, and a later
        machine may have 2 cores.

@@ -2,7 +2,7 @@
 
 polder-watch is a brown-out detector hard IP for IHP SG13G2. It watches the 1.2 V digital rail of a radio transceiver from the always-on 3.3 V supply and asserts reset when the rail falls through 1.08 V. It is built from sg13_hv devices only, so it keeps working while the rail collapses. The fast pin selects a 10 ns fast mode for transmit bursts or a micropower mode under 4 uA for sleep.
 
-A compensated rhigh divider scales the rail onto a tap. Four limiting preamplifier stages, each with a gain near sqrt(e), compare the tap with the 0.80 V reference, a continuous-time comparator with a swing clamp and a cascoded current-source output squares the decision, and an inverter chain drives reset. The comparator holds reset asserted during power-up until its first stage has headroom. Reset also shorts the bottom segment of the divider together with its capacitor, which sets 20 mV of hysteresis within nanoseconds, and switches a small load onto the tap that stands in for stage 1's bootstrapped gate while the rail rises. The reference passes through a filter with the tap's own source impedance, so that stage 1 kicks both inputs alike when the tail currents change. A reference watch holds reset asserted while the vref pin is below 0.19 vdd, and after the reference arrives or returns until a slow copy of the reference filter has caught up with it. It does this through a permit in the comparator's power-up hold, so a missing, late or lost reference can no longer make a low rail read healthy. A reference that sags slowly is not seen until it crosses 0.19 vdd (datasheet). The preamplifier stages and the comparator are drawn in Magic and signed off extracted.
+A compensated rhigh divider scales the rail onto a tap. Four limiting preamplifier stages, each with a gain near sqrt(e), compare the tap with the 0.80 V reference, a continuous-time comparator with a swing clamp and a cascoded current-source output squares the decision, and an inverter chain drives reset. The comparator holds reset asserted during power-up until its first stage has headroom. Reset also shorts the bottom segment of the divider together with its capacitor, which sets 20 mV of hysteresis within nanoseconds, and switches a small load onto the tap that stands in for stage 1's bootstrapped gate while the rail rises. The reference passes through a filter with the tap's own source impedance, so that stage 1 kicks both inputs alike when the tail currents change. A reference watch holds reset asserted while the vref pin is below 0.19 vdd, and after the reference arrives or returns until a slow copy of the reference filter has caught up with it. It does this through a permit in the comparator's power-up hold, so a missing, late or lost reference can no longer make a low rail read healthy. A reference that sags slowly is not seen until it crosses 0.19 vdd (datasheet). Every leaf is drawn by a short script in Magic and passes DRC and LVS. The whole-detector sign-off simulates the divider, bias cell, preamplifier stages, comparator and output driver from their extracted layouts, and the reference watch from its schematic, because with its extracted layout a fast power-up at fast_hot holds reset for about 35 us (design failure notes).
 
 ```
  rail ──┬─[Rt 21u]──┬─[Rb 56u]──┬─[Rh 4u]──┬── vss      fast ──► bias ◄── iref (1 uA)
@@ -61,28 +61,38 @@ Rows of our own, in the same runs:
 - Below the bias start-up no circuit can drive reset. The power_up bench prints the highest vdd at which reset was still low with the rail low: 1.16 to 1.44 V in fast mode and 0.52 to 1.30 V in micropower mode over the corners on the extracted core.
 - The mismatch band differs between the two runs mostly by the draw. Other seeds give a sigma of 3.7 to 4.2 mV on either netlist (the margin notes).
 
-Planted faults, each a patch that the faults check applies to a copy (tests/faults):
+Planted faults, each a patch that the faults check applies to a copy (tests/faults). The circuit faults patch a leaf's schematic and are built with `make layout`, so the drawn leaf is drawn again from the patched schematic before the rows run.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | pair_well_on_vdd (signoff/core.toml) | a preamplifier pair's well tied to vdd instead of its common source | lvs |
-| divider_tap_one_unit_low | the tap taken one unit low in the string (22 units above, 59 below) | falling_fast, 1.0981 V at every corner; the model's falling threshold moves with it |
-| micro_stack_short | the eighth device of the micropower mirror stack with its source on vss | current_micro, 6.11 uA |
+| divider_tap_one_unit_low | the tap taken one unit low in the string (22 units above, 59 below) | falling_fast, 1.0983 V at typical; the model's falling threshold moves with it |
+| fast_leg_always_on | the gate of the bias cell's fast-mode leg wired to iref instead of fast_gate | current_micro, 196.2 uA at typical |
 
-signoff/pending holds no row that a check fails under. It lists two items of the project's own that are not built yet: the layouts of the divider, bias cell, output driver and reference watch, and the detector as one drawn top cell. Every binding row is met, and the stretch row response_fast_stretch (5 ns) is printed as missed, which gates nothing. The watch's limits that no row holds (a reference rising over 300 us or more, a reference falling slowly, and a hot power-up at 3.6 V with worst-case passives) are in the datasheet and the design review (W5, W6, W9).
+signoff/pending holds no row that a check fails under. It lists two items of the project's own: the extracted watch, which is drawn and signed off in signoff/core.toml but simulated from its schematic in the whole detector (with its extracted layout the function row fails at fast_hot, design failure notes), and the detector as one drawn top cell, which is not built yet. Every binding row is met, and the stretch row response_fast_stretch (5 ns) is printed as missed, which gates nothing. The watch's limits that no row holds (a reference rising over 300 us or more, a reference falling slowly, and a hot power-up at 3.6 V with worst-case passives) are in the datasheet and the design review (W5, W6, W9).
+
+## Simulating the IP
+
+Every bench of both configurations runs with one set of ngspice options, and a simulation of the IP in a larger netlist needs the same set:
+
+```
+.options method=gear reltol=1e-4 itl1=1000 gmin=1e-11 rshunt=1e12 noopiter
+```
+
+Without the 1 TOhm shunt from every node, operating points at ss and -40 C can fail, with iref open for example, and ngspice then falls back to a transient start that leaves the comparator and the watch in whatever state their leakage favours. The shunt moves the falling threshold by about +0.2 mV and the watch level by about -2 mV. doc/solver.md lists the nodes that only leakage holds at cold.
 
 ## Running
 
 ```
 make signoff    # builds the netlists and the layout, then signoff run on each configuration in signoff/
-make test       # the tests of our own bench measurements, the model, the plot script and the layout rule script
-make layout     # draws the core in Magic into build/layout (make layout-png renders doc/layout)
-make crossings  # every block testbench at the crossings of the ranges, into build/crossings
-make records    # model records at every corner and over temperature, into build/records (model/records.py)
+make test       # the tests of our own bench measurements, the model, the plot script, the layout rule script and the array placement, in parallel
+make layout     # draws every leaf in Magic into build/layout (make layout-png renders doc/layout)
+make crossings  # every block testbench and the integration decks at the crossings of the ranges, into build/crossings
+make records    # model records at every corner and over temperature, into build/records (model/records.py, model/records.toml)
 make plots      # the datasheet curves into doc/datasheet (scripts/datasheet_plots.py)
 ```
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem, Magic, KLayout, make, python3 with pytest, the klayout module and matplotlib (for `make plots` and its tests), and the IHP SG13G2 PDK under PDK_ROOT. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. `make blocks CORNER=slow_hot` runs the block testbenches under benches/blocks, which are not gated. `.ci/run` is the CI job.
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem, Magic, KLayout, make, python3 with pytest and pytest-xdist, the klayout module and matplotlib (for `make plots` and its tests), and the IHP SG13G2 PDK under PDK_ROOT. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. `make blocks CORNER=slow_hot` runs the block testbenches under benches/blocks, which are not gated. `.ci/run` is the CI job.
 
 ## Ports
 
@@ -107,9 +117,9 @@ The reference must be present and settled before reset can release. When vref ar
 | xschem | leaf cells (divider, bias, preamp_stage1 to 4, comparator, output_driver, watch); divider.py and preamp_stages.py write their regular schematics |
 | spice | preamp, core and polder_watch, hand-written |
 | benches | the sign-off benches, plain ngspice decks; benches/blocks holds the block testbenches and benches/model the model's block runs |
-| model | the Python model (detector.py), its parameter extraction (extract.py), the model bench (bench.py) and the records (records.py) |
-| layout | core.py draws the preamplifier stages and the comparator in Magic, png.py renders their pictures |
-| scripts | the block testbench runner, the crossings run, our own layout rule counts, the transistor runs for the datasheet and its plots |
-| signoff | the configurations of the detector (polder_watch.toml) and of the drawn core (core.toml), our copies of the locked limits, and the pending list |
-| tests | tests of the bench measurements on ideal stand-in cells, of the model and the plot script on known answers and garbled inputs, and of the rule script on small layouts, with their cases in tests/cases and the layout fault in tests/faults |
-| doc | the datasheet (datasheet.md) and its curves (doc/datasheet), block notes (the watch in watch.md), the model notes, layout notes with pictures, margin and crossings notes, the design review table and notes on design failures |
+| model | the Python model (detector.py), its parameter extraction (extract.py), the model bench (bench.py), the records (records.py) and the configuration of the benches that only the records read (records.toml) |
+| layout | core.py draws the MOS cells in Magic, arrays.py the resistor and capacitor arrays and the divider, watch.py the reference watch; png.py renders their pictures |
+| scripts | the block testbench runner, the crossings run and its configuration, our own layout rule counts, the transistor runs for the datasheet and its plots |
+| signoff | the configurations of the detector (polder_watch.toml) and of the drawn cells (core.toml), our copies of the locked limits, and the pending list |
+| tests | tests of the bench measurements on ideal stand-in cells (the whole detector's and the drawn cells' own), of the model and the plot script on known answers and garbled inputs, of the rule script on small layouts and of the array placement, with their cases in tests/cases and the planted faults in tests/faults |
+| doc | the datasheet (datasheet.md) and its curves (doc/datasheet), block notes (the watch in watch.md), the model notes, layout notes with pictures, margin, crossings and solver notes, the design review table and notes on design failures |

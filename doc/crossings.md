@@ -13,6 +13,8 @@ The four sign-off corners hold process, supply and temperature together. Before 
 | slow_bcs | ss | 3.0 | 105 | bcs |
 | fast_wcs | ff | 3.6 | 105 | wcs |
 
+`make crossings` also runs the whole-detector integration decks (power_up, power_up_healthy, rail_collapse, iref_open, ref_lost, fast_setup and mode_toggle) through `signoff sim` with scripts/crossings.toml, the sign-off configuration with the crossings as more corners, and counts a run that took ngspice's transient fallback as failed. That part was added with the shared solver options and has not been run yet, so no figure below comes from it.
+
 ## Result
 
 All 48 runs of the first six testbenches at the eight crossings completed without an ngspice error, and no block stopped working or missed a figure that a row depends on. The figures below for those testbenches are from the schematic, from `make crossings` on the design before the reference watch (the same cells that the sign-off run judges, but for the comparator's permit). The first run of this kind, made before the last changes to the comparator and divider, also passed all 48.

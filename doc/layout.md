@@ -114,13 +114,23 @@ The widest row (the tail) sets the width of each stage. The comparator is taller
 
 ## Checks
 
-`signoff run signoff/core.toml -j 3` runs the kit's KLayout DRC deck and the LVS match on every cell, then simulates the core_delay row on the extracted netlists at the four corners of the drawn core. benches/core_delay.sp biases the core with a 2.0 uA unit current into one PMOS and one NMOS diode (w=2u l=2u), holds inp at 0.80 V through 1 kOhm and steps inn through 100 ohm from 0.852 V to 0.763 V with a 1 ns edge. The delay is timed from the input difference crossing zero to out reaching vdd/2 with 5 fF on out.
+`signoff run signoff/core.toml` runs the kit's KLayout DRC deck and the LVS match on every drawn cell, our own rule counts on each, and one row on each cell alone on its extracted netlist at the four corners of the drawn cells:
+
+| Row | Bench | Limit | Why |
+|---|---|---|---|
+| core_delay | core_delay.sp: the preamplifier and the comparator, biased by a 2.0 uA unit into one PMOS and one NMOS diode (w=2u l=2u), inp at 0.80 V through 1 kOhm, inn stepped through 100 ohm from 0.852 V to 0.763 V with a 1 ns edge, from the input difference crossing zero to out at vdd/2 with 5 fF on out | at most 8.5 ns | the core's share of the 10 ns response |
+| divider_step | divider_step.sp: the rail stepped from 1.15 V to 1.03 V with a 1 ns edge through 5 ohm, 270 fF of stage 1 gate on the tap and on ref, the tap's step 5 ns after the edge against the ideal 88.9 mV | -3 to 3 mV | the divider's share of the response budget |
+| bias_tail_fast, bias_bleed_fast | bias_units.sp: iref 1 uA, one tail unit on vbp and one bleed unit on vbn with their drains where a stage holds them | 1.55 to 2.3 uA | the planned 172 uA stays under 200 uA, and the 6.5 ns of preamplifier and comparator within the 10 ns response |
+| bias_tail_micro, bias_bleed_micro | the same in micropower mode, 18 us after the pin falls | 24 to 39 nA | the planned 3.18 uA stays under 4 uA, and the 720 ns within 1000 ns |
+| bias_tail_ratio, bias_bleed_ratio | the same, fast over micropower | 51 to 83 | K = 60 with the fast unit at 2.0 uA and the micropower unit within its bounds |
+| driver_delay | driver_delay.sp: the driver alone, its input driven with a 1 ns edge through 100 kOhm, reset into 50 fF, hyst and hystb loaded with the divider's switch gates and kick capacitors | at most 1.2 ns | the driver's share of the fast response |
+| watch_level | watch_level.sp: the watch alone, iref 1 uA into a diode, vref through 1 kOhm swept down from 0.75 V, the level at which watch_ok falls | 0.50 to 0.72 V | the window of the whole detector's watch-level rows |
 
 The layout fault tests/faults/pair_well_on_vdd.patch gives the pair row of every stage vdd as its rail, so the pair well is tied to vdd. It is caught by the lvs check.
 
 ## Results
 
-All figures in this section come from the extracted layout, from `signoff run signoff/core.toml -j 3` on the final design of this round, except the schematic row. That run ended with SIGNOFF PASS.
+All figures in this section come from the extracted layouts, from `signoff run signoff/core.toml` on the nine drawn cells at commit 18c4ca8 with the README's solver options, except the schematic row of core_delay. That run ended with SIGNOFF PASS (spec 29 of 29, 76 s on 2 cores).
 
 | Check | Result |
 |---|---|
@@ -128,6 +138,22 @@ All figures in this section come from the extracted layout, from `signoff run si
 | LVS, every cell | match |
 | own rule counts, every cell | 0 |
 | layout fault pair_well_on_vdd | caught by lvs |
+
+| Row (limit) | typical | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| divider_step (-3 to 3 mV) | -1.09 | 0.22 | 0.06 | -2.76 |
+| bias_tail_fast (1.55 to 2.3 uA) | 2.069 | 2.052 | 2.047 | 2.084 |
+| bias_bleed_fast (1.55 to 2.3 uA) | 2.031 | 1.999 | 2.015 | 2.061 |
+| bias_tail_micro (24 to 39 nA) | 33.89 | 33.77 | 33.83 | 34.14 |
+| bias_bleed_micro (24 to 39 nA) | 33.99 | 33.41 | 34.06 | 34.60 |
+| bias_tail_ratio (51 to 83) | 61.06 | 60.78 | 60.51 | 61.04 |
+| bias_bleed_ratio (51 to 83) | 59.76 | 59.84 | 59.17 | 59.56 |
+| driver_delay (at most 1.2 ns) | 0.557 | 0.577 | 0.822 | 0.564 |
+| watch_level (0.50 to 0.72 V) | 0.6235 | 0.5715 | 0.5635 | 0.6755 |
+
+- The divider's step error moved from +0.63 mV (schematic, typical) to -1.09 mV, and from -0.89 to -2.76 mV at fast_hot, 0.24 mV inside the row. The drawn divider puts about 50 fF more on the tap (32.5 fF to vss, mostly the fringe of the top plates, and about 8 fF of Metal4) and 29 fF on ref. Cb 14.30 um square instead of 14.74 um would bring fast_hot to -2.18 mV in the extracted netlist, but would move the schematic's tuned figures too, and was not done.
+- The bias cell's wiring is 34.5 fF on iref, 16.3 fF on fast_gate, 13.9 fF on fastb and 10.9 fF on vbn, against the 1 to 3 fF that the schematic estimated. The output driver's first node carries 9.8 fF.
+- The watch level of the drawn watch equals its schematic's at typical (0.6235 V).
 
 | core_delay (ns), limit 8.5 | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
@@ -164,7 +190,7 @@ Attempt 2 redrew the comparator for its present schematic and changed the wiring
 
 Besides the kit's DRC deck, scripts/layout_rules.py counts two of the kit's rules on each cell's GDS from `make layout`. LU.b asks that every part of an N+ area outside NWell lie within 20 um of a p+ substrate tie outside NWell. The wide-line rule asks for 0.22 um beside a Metal1 line wider than 0.3 um and 0.24 um beside a Metal2 to Metal5 line wider than 0.39 um over a run above 1 um, 0.6 um where width and run pass 10 um, and 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um. Wide lines are found as in the kit's deck, by shrinking and regrowing the metal by half the width limit, but the spacing is measured without shielding, because the kit's form of the check misses two wide lines that face each other. Each count is the number of violating places in the flattened cell.
 
-The script runs in signoff/core.toml as one command bench a cell, with the rows lu_b_CELL (lu_b_violations) and wide_space_CELL (wide_space_violations, the sum of the seven spacing counts). It was tested on small hand-written layouts in tests/cases/layout_rules with known counts (N+ areas 15 and 30 um from a tie, gaps of half the rule and just above it, narrow lines, unequal cases in both orders), and on missing, garbled and truncated files, which it refuses.
+The script runs in signoff/core.toml as one command bench a cell (on the post-processed GDS for the divider and the watch), with the rows lu_b_CELL (lu_b_violations) and wide_space_CELL (wide_space_violations, the sum of the seven spacing counts). It was tested on small hand-written layouts in tests/cases/layout_rules with known counts (N+ areas 15 and 30 um from a tie, gaps of half the rule and just above it, narrow lines, unequal cases in both orders), and on missing, garbled and truncated files, which it refuses.
 
 | Cell | lu_b_violations | wide_space_violations |
 |---|---|---|
@@ -173,5 +199,9 @@ The script runs in signoff/core.toml as one command bench a cell, with the rows 
 | preamp_stage3 | 0 | 0 |
 | preamp_stage4 | 0 | 0 |
 | comparator | 0 | 0 |
+| bias | 0 | 0 |
+| output_driver | 0 | 0 |
+| divider | 0 | 0 |
+| watch | 0 | 0 |
 
 The counts are from the same run as the results above. Every separate spacing count of the script was 0 as well.

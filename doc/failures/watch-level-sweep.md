@@ -18,6 +18,8 @@ One detector a deck: ref_watch_level holds the fast-mode detector and ref_watch_
 
 ## Drawn watch
 
-With every leaf extracted and the solver options shared by all benches (doc/solver.md), the fast-mode sweep failed again, nominal at slow_cold: Newton's method, gmin stepping and source stepping all failed at 0.572 V, where the pin sense sat half way through its trip (pin_ok at 1.5 V), and the transient fallback took over. The level read was 0.5725 V. With itl2 raised to 1000 the sweep converged by source stepping instead, but read 0.5535 V, because the solution found at 0.571 V had the level node 16 mV low and the pin sense off again, while the micropower deck read 0.5715 V. A DC sweep through this trip is not a trustworthy measure of the watch level.
+With every leaf extracted and the solver options shared by all benches (solver notes), the fast-mode sweep failed again, nominal at slow_cold: Newton's method, gmin stepping and source stepping all failed at 0.572 V, where the pin sense sat half way through its trip (pin_ok at 1.5 V), and the transient fallback took over. The level read was 0.5725 V. With itl2 raised to 1000 the sweep converged by source stepping instead, but read 0.5535 V, because the solution found at 0.571 V had the level node 16 mV low and the pin sense off again, while the micropower deck read 0.5715 V.
 
-Both decks now ramp the reference down at 0.1 mV/us from 0.75 V to 0.49 V in a transient. Every run started from a converged operating point, and the two modes read the same level to 0.01 mV at typical, slow_cold and fast_hot. The ramp reads the level low by the slope times the watch's response: 0.6192 V against 0.6235 V from the DC sweep at typical (4.3 mV), 0.5678 V against 0.5715 V at slow_cold and 0.6703 V against 0.6755 V at fast_hot, which leaves the upper bound of 0.72 V at least 45 mV away. A run takes 13 to 17 s.
+We then ramped the reference down at 0.1 mV/us in a transient instead. The two modes read the same level, 4.3 to 5.2 mV below the DC figure because of the watch's response time, but in the sign-off run 1 of the 240 runs on the extracted watch and 4 of the 240 on the watch's schematic stopped at the trip with a timestep too small (trouble at vref or iref). Ten picofarads of decoupling on the reference pin cured the first of them and none of the others, and neither did a larger transient iteration limit (itl4 of 100).
+
+The whole detector now simulates the watch from its schematic (design failure notes, watch-extracted-power-up), and with the schematic the DC sweep from 0.75 V to 0.49 V converged in the four runs that the ramp had stopped. Both decks are DC sweeps again. A sweep through the drawn watch's trip stays open with the extracted watch.
