@@ -44,26 +44,20 @@ def test_step_of_a_tap_that_never_moves():
 
 
 # BIAS UNITS
-def test_units_of_a_bias_with_set_currents():
-    code, figures = simulate("bias_units")
+# Unit currents (tail and bleed) in fast mode in uA and in micropower mode in nA, as each stand-in sets them.
+@pytest.mark.parametrize("stand, fast, micro", [
+    (None, (2.0, 1.6), (30, 25)),
+    ("bias_modes_swapped", (0.030, 0.025), (2000, 1600)),
+])
+def test_units_of_a_bias(stand, fast, micro):
+    code, figures = simulate("bias_units", stand, [("bias", stand_in(stand))]) if stand else simulate("bias_units")
     assert code == 0
-    assert figures["tail_unit_fast_ua"] == pytest.approx(2.0, rel=0.005)
-    assert figures["bleed_unit_fast_ua"] == pytest.approx(1.6, rel=0.005)
-    assert figures["tail_unit_micro_na"] == pytest.approx(30, rel=0.005)
-    assert figures["bleed_unit_micro_na"] == pytest.approx(25, rel=0.005)
-    assert figures["tail_ratio"] == pytest.approx(2000 / 30, rel=0.01)
-    assert figures["bleed_ratio"] == pytest.approx(1600 / 25, rel=0.01)
-
-
-def test_units_of_a_bias_with_its_modes_swapped():
-    code, figures = simulate("bias_units", "bias_modes_swapped", [("bias", stand_in("bias_modes_swapped"))])
-    assert code == 0
-    assert figures["tail_unit_fast_ua"] == pytest.approx(0.030, rel=0.005)
-    assert figures["bleed_unit_fast_ua"] == pytest.approx(0.025, rel=0.005)
-    assert figures["tail_unit_micro_na"] == pytest.approx(2000, rel=0.005)
-    assert figures["bleed_unit_micro_na"] == pytest.approx(1600, rel=0.005)
-    assert figures["tail_ratio"] == pytest.approx(30 / 2000, rel=0.01)
-    assert figures["bleed_ratio"] == pytest.approx(25 / 1600, rel=0.01)
+    assert figures["tail_unit_fast_ua"] == pytest.approx(fast[0], rel=0.005)
+    assert figures["bleed_unit_fast_ua"] == pytest.approx(fast[1], rel=0.005)
+    assert figures["tail_unit_micro_na"] == pytest.approx(micro[0], rel=0.005)
+    assert figures["bleed_unit_micro_na"] == pytest.approx(micro[1], rel=0.005)
+    assert figures["tail_ratio"] == pytest.approx(fast[0] * 1000 / micro[0], rel=0.01)
+    assert figures["bleed_ratio"] == pytest.approx(fast[1] * 1000 / micro[1], rel=0.01)
 
 
 # DRIVER DELAY

@@ -15,51 +15,50 @@ A compensated rhigh divider scales the rail onto a tap. Four limiting preamplifi
 
 ## Results
 
-The figures below come from `signoff run signoff/polder_watch.toml` (report in build/signoff/polder_watch/report.json) at the corners typical, slow_cold, slow_hot and fast_hot. In that run the preamplifier stages and the comparator are their extracted layouts (Magic, capacitance only), and the divider, bias cell, output driver and reference watch are schematics with estimated wire loads. The schematic column is `signoff sim` of the same benches with `--schematic`. It was made before the reference watch was added and not made again, but for the supply currents, the function rows and the watch's rows ref_lost, ref_late and ref_drop, which were run again on the schematics with the watch at the four corners. With the watch, the extracted run's thresholds, hysteresis and response times are the same as before it to the digits shown; the mismatch band moved because the watch's devices change the draw. The drawn core's own rows are in signoff/core.toml and the layout notes. The model rows compare the Python model (doc/model.md) with the whole detector's DC sweeps at each corner. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+The leaves column comes from `signoff run signoff/polder_watch.toml` (report in build/signoff/polder_watch/report.json) at the corners typical, slow_cold, slow_hot and fast_hot. In that run the divider, bias cell, preamplifier stages, comparator and output driver are their extracted layouts (Magic, capacitance only), and the reference watch is its schematic (see signoff/pending). The watch-level rows come from the DC-sweep decks at commit d6d742c and the other rows from the same run at commit 18c4ca8, whose other benches are the same. The schematic column is `signoff sim` of the same benches with `--schematic` at the same commits, every leaf a schematic, with no estimated wire loads inside the leaves. The core column is the previous sign-off run, in which only the preamplifier stages and the comparator were extracted and the rest were schematics with estimated wire loads. The drawn cells' own rows are in signoff/core.toml and the layout notes. The model rows compare the Python model (doc/model.md) with the whole detector's DC sweeps at each corner. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
-| Row | Limit | Extracted core | Schematic | Status |
-|---|---|---|---|---|
-| falling_fast, falling_micro | 1.065 to 1.095 V | 1.0797 to 1.0801 V | 1.0797 to 1.0801 V | met |
-| falling_fast_mismatch, falling_micro_mismatch | mean ±3 sigma within 1.065 to 1.095 V, 30 samples | 1.0711 to 1.0886 V | 1.0673 to 1.0930 V, before the watch | met |
-| hysteresis_fast, hysteresis_micro | 12 to 28 mV | 19.8 to 20.0 mV | 19.8 to 20.0 mV | met |
-| response_fast | at most 10 ns | 6.81 to 8.68 ns, worst at slow_hot | 6.53 to 8.42 ns | met |
-| response_fast_stretch | at most 5 ns | 8.68 ns | 8.42 ns | stretch, missed |
-| response_micro | at most 1000 ns | 144 to 184 ns | 124 to 172 ns | met |
-| current_fast | at most 200 uA, typical | 193.0 uA | 193.0 uA | met |
-| current_micro | at most 4 uA, typical | 3.56 uA | 3.56 uA | met |
-| divider_current | at most 0.3 uA | 0.102 to 0.237 uA | 0.102 to 0.237 uA | met |
-| ripple_shift | under 10 mV | 0.007 to 0.24 mV | 0.07 to 0.18 mV | met |
-| ripple_hold | reset peak at most 1.65 V | 1.4 to 2.1 mV | 1.4 to 2.1 mV | met |
-| function_typical, function | 0 errors | 0 at every corner | 0 at every corner | met |
-| model_fast, model_micro | within 3 mV | 0.02 to 0.09 mV, 0.05 to 0.08 mV | 0.02 to 0.09 mV, 0.05 to 0.08 mV | met |
+| Row | Limit | Leaves extracted | Core extracted (previous run) | Schematic | Status |
+|---|---|---|---|---|---|
+| falling_fast, falling_micro | 1.065 to 1.095 V | 1.0799 to 1.0801 V | 1.0797 to 1.0801 V | 1.0799 to 1.0801 V | met |
+| falling_fast_mismatch, falling_micro_mismatch | mean ±3 sigma within 1.065 to 1.095 V, 30 samples | 1.0697 to 1.0899 V | 1.0711 to 1.0886 V | 1.0720 to 1.0897 V | met |
+| hysteresis_fast, hysteresis_micro | 12 to 28 mV | 19.8 to 20.0 mV | 19.8 to 20.0 mV | 19.8 to 20.0 mV | met |
+| response_fast | at most 10 ns | 6.99 to 8.92 ns, worst at slow_hot | 6.81 to 8.68 ns | 6.52 to 8.40 ns | met |
+| response_fast_stretch | at most 5 ns | 8.92 ns | 8.68 ns | 8.40 ns | stretch, missed |
+| response_micro | at most 1000 ns | 146 to 187 ns | 144 to 184 ns | 124 to 171 ns | met |
+| current_fast | at most 200 uA, typical | 193.0 uA | 193.0 uA | 193.0 uA | met |
+| current_micro | at most 4 uA, typical | 3.58 uA | 3.56 uA | 3.56 uA | met |
+| divider_current | at most 0.3 uA | 0.102 to 0.237 uA | 0.102 to 0.237 uA | 0.102 to 0.237 uA | met |
+| ripple_shift | under 10 mV | 0.05 to 0.23 mV | 0.007 to 0.24 mV | 0.08 to 0.12 mV | met |
+| ripple_hold | reset peak at most 1.65 V | 1.7 to 2.4 mV | 1.4 to 2.1 mV | 1.5 to 2.1 mV | met |
+| function_typical, function | 0 errors | 0 at every corner | 0 at every corner | 0 at every corner | met |
+| model_fast, model_micro | within 3 mV | 0.03 to 0.09 mV, 0.001 to 0.06 mV | 0.02 to 0.09 mV, 0.05 to 0.08 mV | 0.03 to 0.09 mV, 0.002 to 0.06 mV | met |
 
 Rows of our own, in the same runs:
 
-| Row | Limit | Extracted core | Schematic | Status |
-|---|---|---|---|---|
-| mode_toggle_hold | reset at most 1.65 V while fast toggles at 5 MHz, rail at 1.12 V | under 1 uV | under 1 uV | met |
-| power_up_fast, power_up_micro | reset low for 0 ns while vdd ramps from 1.8 V with the rail at 1.075 V | 0 ns | 0 ns | met |
-| rising_release | release at least 12 mV above the falling threshold, rail from 0 to 1.32 V in 20 us | 17.8 to 25.6 mV | 20.6 to 27.1 mV | met |
-| dip_hold | reset low for 0 ns at 1.090 V after a 200 ns dip to 1.075 V from a rail at 1.32 V | 0 ns, the tap 4.8 to 6.8 mV below ref | not run | met |
-| power_up_healthy_micro | reset low for 0 ns between its first assertion and its release, vdd from 0 V in 20 us, rail at 1.2 V, micropower mode | 0 ns | 0 ns at typical | met |
-| fast_setup | response at most 10 ns to a step 2 us after the fast pin rises | 7.04 to 9.07 ns | 7.51 ns at typical | met |
-| collapse_fast_slow, collapse_fast_quick, collapse_micro_slow, collapse_micro_quick | reset low for 0 ns after its trip while the rail falls to 0 V in 1 us or 10 ns and stays there | 0 ns | 0 ns at typical | met |
-| iref_open_fast, iref_open_micro | reset low for 0 ns above 1.8 V of vdd with iref open | 0 ns | not run | met |
-| model_delay | model within 10% of response_fast, typical | 6.05% | 4.43% | met |
-| ref_lost_fast, ref_lost_micro | reset low for 0 ns once vdd is above 1.8 V, with vref at 0 V through a 20 us vdd ramp and a rail dip to 1.03 V, printed only once reset releases after vref steps to 0.80 V | 0 ns; release 29.1 to 90.2 us after the step | 0 ns; release 29.1 to 89.1 us | met |
-| ref_lost_quick_fast, ref_lost_quick_micro | the same with a 1 us vdd ramp | 0 ns | 0 ns | met |
-| ref_watch_level, ref_watch_level_micro | vref level at which reset asserts, DC sweep down from 0.80 V, rail 1.2 V: mean ±3 sigma within 0.50 to 0.72 V, 30 samples | 0.556 V (slow_hot) to 0.685 V (fast_hot) | not run | met |
-| ref_watch_level_nominal, ref_watch_level_micro_nominal | the same without mismatch, 0.50 to 0.72 V | 0.5635 to 0.6755 V | not run | met |
-| ref_late | reset low for 0 ns, rail at 1.05 V, vref arriving late as a step or a 100 us ramp, both modes | 0 ns | 0 ns | met |
-| ref_drop | reset low for 0 ns after a trip at 1.075 V while vref falls to 0 V in 10 ns, both modes | 0 ns | 0 ns | met |
+| Row | Limit | Leaves extracted | Core extracted (previous run) | Schematic | Status |
+|---|---|---|---|---|---|
+| mode_toggle_hold | reset at most 1.65 V while fast toggles at 5 MHz, rail at 1.12 V | under 1 uV | under 1 uV | under 1 uV | met |
+| power_up_fast, power_up_micro | reset low for 0 ns while vdd ramps from 1.8 V with the rail at 1.075 V | 0 ns | 0 ns | 0 ns | met |
+| rising_release | release at least 12 mV above the falling threshold, rail from 0 to 1.32 V in 20 us | 27.7 to 30.1 mV | 17.8 to 25.6 mV | 20.5 to 26.9 mV | met |
+| dip_hold | reset low for 0 ns at 1.090 V after a 200 ns dip to 1.075 V from a rail at 1.32 V | 0 ns | 0 ns | 0 ns | met |
+| power_up_healthy_micro | reset low for 0 ns between its first assertion and its release, vdd from 0 V in 20 us, rail at 1.2 V, micropower mode | 0 ns | 0 ns | 0 ns | met |
+| fast_setup | response at most 10 ns to a step 2 us after the fast pin rises | 7.25 to 9.34 ns | 7.04 to 9.07 ns | 6.74 to 8.81 ns | met |
+| collapse_fast_slow, collapse_fast_quick, collapse_micro_slow, collapse_micro_quick | reset low for 0 ns after its trip while the rail falls to 0 V in 1 us or 10 ns and stays there | 0 ns | 0 ns | 0 ns | met |
+| iref_open_fast, iref_open_micro | reset low for 0 ns above 1.8 V of vdd with iref open | 0 ns | 0 ns | 0 ns | met |
+| model_delay | model within 10% of response_fast, typical | 5.08% | 6.05% | 3.8% | met |
+| ref_lost_fast, ref_lost_micro, ref_lost_quick_fast, ref_lost_quick_micro | reset low for 0 ns once vdd is above 1.8 V, with vref at 0 V through a 20 us or 1 us vdd ramp and a rail dip to 1.03 V, printed only once reset releases after vref steps to 0.80 V | 0 ns | 0 ns | 0 ns | met |
+| ref_watch_level, ref_watch_level_micro | vref level at which reset asserts, DC sweep down from 0.75 V, rail 1.2 V: mean ±3 sigma within 0.50 to 0.72 V, 30 samples | 0.5510 to 0.6849 V | 0.556 to 0.685 V | 0.5527 to 0.6848 V, fast mode; micropower mode not measured (below) | met |
+| ref_watch_level_nominal, ref_watch_level_micro_nominal | the same without mismatch, 0.50 to 0.72 V | 0.5635 to 0.6755 V | 0.5635 to 0.6755 V | 0.5635 to 0.6755 V, fast mode | met |
+| ref_late | reset low for 0 ns, rail at 1.05 V, vref arriving late as a step or a 100 us ramp, both modes | 0 ns | 0 ns | 0 ns | met |
+| ref_drop | reset low for 0 ns after a trip at 1.075 V while vref falls to 0 V in 10 ns, both modes | 0 ns | 0 ns | 0 ns | met |
 
-`signoff run signoff/core.toml` ends with SIGNOFF PASS: zero DRC errors and an LVS match on all five drawn cells, zero counts of our own LU.b and wide-line spacing script on each, the layout fault caught, and core_delay (preamplifier and comparator alone, at most 8.5 ns) at 6.67 to 8.48 ns on the extracted layout.
+`signoff run signoff/core.toml` ends with SIGNOFF PASS on the nine drawn cells: zero DRC errors, an LVS match on each, zero counts of our own LU.b and wide-line spacing script on each, the layout fault caught, and one row on each cell alone (layout notes). core_delay is 6.67 to 8.48 ns on the extracted layout against 8.5 ns.
 
-- The function bench prints the largest gate voltage, for the record: 3.63 V at fast_hot, 0.33 V above the PDK's 3.3 V gate rating (design review R10).
-- The two watch-level decks give the same level in every sample of either mode, because the watch is the same hardware in both. One of their 248 sweeps (micropower mode, slow_cold, sample 10) started at 0.80 V through ngspice's transient fallback, which the run prints as a note; its level equals the fast-mode deck's (design failure notes).
-- The reference watch adds 0.24 uA in each mode at typical: current_fast went from 192.8 to 193.0 uA and current_micro from 3.32 to 3.56 uA. core_delay went from 8.48210 to 8.48217 ns at slow_hot with the permit switch in the comparator.
-- Below the bias start-up no circuit can drive reset. The power_up bench prints the highest vdd at which reset was still low with the rail low: 1.16 to 1.44 V in fast mode and 0.52 to 1.30 V in micropower mode over the corners on the extracted core.
-- The mismatch band differs between the two runs mostly by the draw. Other seeds give a sigma of 3.7 to 4.2 mV on either netlist (the margin notes).
+- In the leaves run, 3 of the 248 watch-level sweeps (fast mode at typical sample 9 and slow_cold sample 12, and micropower mode at slow_cold without mismatch) took ngspice's transient fallback at the trip, which the run prints as a note. Their levels are within 1 mV of the other mode's. In the schematic run the micropower deck failed outright at slow_cold (nominal and sample 20), so that column holds no micropower watch level. A transient ramp of the reference instead stopped 4 of 240 runs with a timestep too small (design failure notes, watch-level-sweep).
+- The function bench prints the largest gate voltage, for the record: 3.64 V at fast_hot, 0.34 V above the PDK's 3.3 V gate rating (design review R10).
+- With the divider, bias cell and output driver drawn, response_fast grew by 0.24 ns at slow_hot (8.68 to 8.92 ns) and current_micro by 0.02 uA at typical.
+- Below the bias start-up no circuit can drive reset. The power_up bench prints the highest vdd at which reset was still low with the rail low (the earlier runs gave 1.16 to 1.44 V in fast mode and 0.52 to 1.30 V in micropower mode).
+- The mismatch band differs between the runs mostly by the draw, because each netlist gives the fixed seeds to other devices. On one earlier netlist with the watch extracted the same seeds gave 1.0644 V at the low end, below the row; other seeds give a sigma of 3.7 to 4.2 mV on any netlist (margin notes), so the margin of these rows is about 2 mV, not the 5 mV that this draw shows.
 
 Planted faults, each a patch that the faults check applies to a copy (tests/faults). The circuit faults patch a leaf's schematic and are built with `make layout`, so the drawn leaf is drawn again from the patched schematic before the rows run.
 

@@ -48,33 +48,33 @@ All figures are over the four sign-off corners (typical tt 3.3 V 27 C, slow_cold
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Falling threshold, fast mode | DC sweep from 1.13 V down | 1.0797 | 1.0799 | 1.0799 | V | extracted, sign-off |
-| Falling threshold, fast mode, mismatch | 30 samples at each corner | 1.0713 | | 1.0896 | V | extracted, sign-off |
-| Falling threshold, micropower mode | DC sweep from 1.13 V down | 1.0799 | 1.0799 | 1.0801 | V | extracted, sign-off |
-| Falling threshold, micropower mode, mismatch | 30 samples at each corner | 1.0711 | | 1.0904 | V | extracted, sign-off |
-| Rising threshold, fast mode | DC sweep from 1.05 V up | 1.0997 | 1.0997 | 1.0999 | V | extracted, transfer records |
-| Rising threshold, micropower mode | DC sweep from 1.05 V up | 1.0999 | 1.0999 | 1.0999 | V | extracted, transfer records |
-| Hysteresis, fast mode | rising less falling threshold | 19.8 | 19.8 | 20.0 | mV | extracted, sign-off |
-| Hysteresis, micropower mode | rising less falling threshold | 19.8 | 20.0 | 20.0 | mV | extracted, sign-off |
+| Falling threshold, fast mode | DC sweep from 1.13 V down | 1.0799 | 1.0799 | 1.0801 | V | extracted, sign-off |
+| Falling threshold, fast mode, mismatch | 30 samples at each corner | 1.0709 | | 1.0889 | V | extracted, sign-off |
+| Falling threshold, micropower mode | DC sweep from 1.13 V down | 1.0801 | 1.0801 | 1.0801 | V | extracted, sign-off |
+| Falling threshold, micropower mode, mismatch | 30 samples at each corner | 1.0697 | | 1.0899 | V | extracted, sign-off |
+| Rising threshold, fast mode | DC sweep from 1.06 V up | 1.0997 | 1.0999 | 1.0999 | V | extracted, sign-off |
+| Rising threshold, micropower mode | DC sweep from 1.06 V up | 1.1001 | 1.1001 | 1.1001 | V | extracted, sign-off |
+| Hysteresis, fast mode | rising less falling threshold | 19.8 | 20.0 | 20.0 | mV | extracted, sign-off |
+| Hysteresis, micropower mode | rising less falling threshold | 20.0 | 20.0 | 20.0 | mV | extracted, sign-off |
 | Threshold noise, fast mode | rms at the rail, 10 Hz to 10 GHz, estimate from .noise | 209 | 245 | 280 | uV | model, model bench |
 | Threshold noise, micropower mode | rms at the rail, 10 Hz to 10 GHz, estimate from .noise | 237 | 277 | 318 | uV | model, model bench |
-| Response time, fast mode | rail 1.15 V to 1.03 V, 1 ns edge, from 1.08 V to reset at vdd/2 | 6.81 | 7.41 | 8.68 | ns | extracted, sign-off |
-| Response time, micropower mode | same step | 144 | 156 | 184 | ns | extracted, sign-off |
-| Response time, fast mode, 5 mV overdrive | rail 1.15 V to 1.075 V, typical | | 11.1 | | ns | extracted, delay records |
-| Response time, micropower mode, 5 mV overdrive | rail 1.15 V to 1.075 V, typical | | 234 | | ns | extracted, delay records |
-| Response time, fast mode, 2 us after the fast pin rises | rail 1.2 V to 1.03 V, 1 ns edge | 7.04 | 7.71 | 9.07 | ns | extracted, sign-off |
-| Release on a rising rail, above the falling threshold | rail 0 V to 1.32 V in 20 us, fast mode | 17.8 | 22.8 | 25.6 | mV | extracted, sign-off |
-| Threshold shift under supply ripple | 100 mVpp at 50 MHz on vdd, vdd 3.3 V, fast mode | 0.007 | 0.17 | 0.24 | mV | extracted, sign-off |
-| Reset peak under supply ripple | rail at 1.15 V, same ripple | 1.4 | 1.8 | 2.1 | mV | extracted, sign-off |
+| Response time, fast mode | rail 1.15 V to 1.03 V, 1 ns edge, from 1.08 V to reset at vdd/2 | 6.99 | 7.60 | 8.92 | ns | extracted, sign-off |
+| Response time, micropower mode | same step | 146 | 159 | 187 | ns | extracted, sign-off |
+| Response time, fast mode, 5 mV overdrive | rail 1.15 V to 1.075 V, typical | | 11.1 | | ns | extracted core, delay records |
+| Response time, micropower mode, 5 mV overdrive | rail 1.15 V to 1.075 V, typical | | 234 | | ns | extracted core, delay records |
+| Response time, fast mode, 2 us after the fast pin rises | rail 1.2 V to 1.03 V, 1 ns edge | 7.25 | 7.94 | 9.34 | ns | extracted, sign-off |
+| Release on a rising rail, above the falling threshold | rail 0 V to 1.32 V in 20 us, fast mode | 27.7 | 30.1 | 30.1 | mV | extracted, sign-off |
+| Threshold shift under supply ripple | 100 mVpp at 50 MHz on vdd, vdd 3.3 V, fast mode | 0.05 | 0.09 | 0.23 | mV | extracted, sign-off |
+| Reset peak under supply ripple | rail at 1.15 V, same ripple | 1.7 | 2.1 | 2.4 | mV | extracted, sign-off |
 | Supply current, fast mode | vdd plus rail, rail 1.2 V, reset low | 191.0 | 193.0 | 194.8 | uA | extracted, sign-off |
-| Supply current, micropower mode | vdd plus rail, rail 1.2 V, reset low | 3.43 | 3.56 | 3.81 | uA | extracted, sign-off |
+| Supply current, micropower mode | vdd plus rail, rail 1.2 V, reset low | 3.45 | 3.58 | 3.83 | uA | extracted, sign-off |
 | Divider current from the rail | rail 1.2 V | 0.102 | 0.148 | 0.237 | uA | extracted, sign-off |
-| Largest gate voltage on any device | function sequence | 3.04 | 3.34 | 3.63 | V | extracted, sign-off |
+| Largest gate voltage on any device | function sequence | 3.04 | 3.34 | 3.64 | V | extracted, sign-off |
 
 - The specification holds the supply current at the typical corner only (200 uA and 4 uA). The other corners come from the same testbench in the same run. The reference watch draws 0.24 uA of it at typical in either mode (0.17 to 0.37 uA over the corners, watch block testbench).
 - The threshold noise is an estimate from .noise, integrated over each mode's bandwidth as the model notes describe. It is two orders below the threshold window, and the specification sets no limit on it.
-- The largest gate voltage follows vdd and is 0.33 V above the PDK's 3.3 V rating at 3.6 V (fast_hot). The supply range of the specification reaches 3.6 V, and the design review keeps this as R10.
-- The drawn core (four preamplifier stages and the comparator) takes 23 264 um2 in five cells. The divider, bias cell, output driver and reference watch are not drawn, so the area of the whole detector is not given.
+- The largest gate voltage follows vdd and is 0.34 V above the PDK's 3.3 V rating at 3.6 V (fast_hot). The supply range of the specification reaches 3.6 V, and the design review keeps this as R10.
+- Every leaf is drawn, and the nine cells take 78 305 um2 (layout notes). The detector has no top cell yet, so its area with wiring is not given.
 
 ## Behaviour in special cases
 
@@ -211,10 +211,10 @@ The error rows compare the model's falling threshold with the whole detector's D
 
 | Run | Command | Netlist |
 |---|---|---|
-| sign-off | `signoff run signoff/polder_watch.toml`, report in build/signoff/polder_watch/report.json | preamplifier stages and comparator extracted from their layouts (Magic, capacitance only), divider, bias cell, output driver and reference watch as schematics with estimated wire loads |
+| sign-off | `signoff run signoff/polder_watch.toml` at commit 18c4ca8, and its watch-level decks at commit d6d742c, report in build/signoff/polder_watch/report.json | divider, bias cell, preamplifier stages, comparator and output driver extracted from their layouts (Magic, capacitance only), reference watch as its schematic |
 | model bench | bench `model` of the same sign-off run, parameters in its run folders (parameters.json) | blocks as in the sign-off run |
-| transfer records, current records | `make records-transistor` (scripts/transistor_records.py), build/records | as in the sign-off run, before the reference watch |
-| delay records, temperature records | `make records` (model/records.py), build/records | as in the sign-off run, before the reference watch |
+| transfer records, current records | `make records-transistor` (scripts/transistor_records.py), build/records | preamplifier stages and comparator extracted, the rest as schematics, before the reference watch |
+| delay records, temperature records | `make records` (model/records.py), build/records | preamplifier stages and comparator extracted, the rest as schematics, before the reference watch |
 | watch block | `scripts/blockbench.sh benches/blocks/watch.sp CORNER` and `benches/blocks/watch_reference.sp` | watch schematic |
 | crossings run | `make crossings` or `scripts/blockbench.sh DECK CORNER` at the eight crossings (crossings notes) | block schematics |
 | bias block | `scripts/blockbench.sh benches/blocks/bias_startup.sp CORNER` | bias cell schematic |
