@@ -15,7 +15,7 @@ A compensated rhigh divider scales the rail onto a tap. Four limiting preamplifi
 
 ## Results
 
-The leaves column comes from `signoff run signoff/polder_watch.toml` (report in build/signoff/polder_watch/report.json) at the corners typical, slow_cold, slow_hot and fast_hot. In that run the divider, bias cell, preamplifier stages, comparator and output driver are their extracted layouts (Magic, capacitance only), and the reference watch is its schematic (see signoff/pending). The watch-level rows come from the DC-sweep decks at commit d6d742c and the other rows from the same run at commit 18c4ca8, whose other benches are the same. The schematic column is `signoff sim` of the same benches with `--schematic` at the same commits, every leaf a schematic, with no estimated wire loads inside the leaves. The core column is the previous sign-off run, in which only the preamplifier stages and the comparator were extracted and the rest were schematics with estimated wire loads. The drawn cells' own rows are in signoff/core.toml and the layout notes. The model rows compare the Python model (doc/model.md) with the whole detector's DC sweeps at each corner. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+The leaves column comes from `signoff run signoff/polder_watch.toml` (report in build/signoff/polder_watch/report.json) at the corners typical, slow_cold, slow_hot and fast_hot. In that run the divider, bias cell, preamplifier stages, comparator and output driver are their extracted layouts (Magic, capacitance only), and the reference watch is its schematic (see signoff/pending). The column is the run of the clean-clone CI at commit d6d742c, which ended with SIGNOFF PASS, and the same figures came from runs in the working tree. The schematic column is `signoff sim` of the same benches with `--schematic` (the watch-level decks at d6d742c, the others at 18c4ca8, whose benches are the same), every leaf a schematic, with no estimated wire loads inside the leaves. The core column is the previous sign-off run, in which only the preamplifier stages and the comparator were extracted and the rest were schematics with estimated wire loads. The drawn cells' own rows are in signoff/core.toml and the layout notes. The model rows compare the Python model (doc/model.md) with the whole detector's DC sweeps at each corner. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 | Row | Limit | Leaves extracted | Core extracted (previous run) | Schematic | Status |
 |---|---|---|---|---|---|
@@ -91,7 +91,7 @@ make records    # model records at every corner and over temperature, into build
 make plots      # the datasheet curves into doc/datasheet (scripts/datasheet_plots.py)
 ```
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem, Magic, KLayout, make, python3 with pytest and pytest-xdist, the klayout module and matplotlib (for `make plots` and its tests), and the IHP SG13G2 PDK under PDK_ROOT. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. `make blocks CORNER=slow_hot` runs the block testbenches under benches/blocks, which are not gated. `.ci/run` is the CI job.
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem, Magic, KLayout, make, python3 with pytest and pytest-xdist, the klayout module and matplotlib (for `make plots` and its tests), and the IHP SG13G2 PDK under PDK_ROOT. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. `make blocks CORNER=slow_hot` runs the block testbenches under benches/blocks, which are not gated. `.ci/run` is the CI job. It prints its wall and CPU time at the end, against 30 minutes on 8 cores and 150 minutes of CPU; its last run in a clean clone with an empty HOME took 1115 s and 127 minutes of CPU on 8 cores.
 
 ## Ports
 

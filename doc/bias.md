@@ -26,7 +26,7 @@ A PMOS unit (sg13_hv_pmos w=2u l=2u, source and bulk at vdd) carries 2.0 uA in f
 - Two more PMOS units on vbp feed the vbn diode of two NMOS units (w=4u l=2u ng=2). This branch carries 4 uA fast and 67 nA micro.
 - vbp is decoupled by a PMOS capacitor (w=60u l=5u ng=6, 300 um2, gate at vbp and the rest at vdd). It gives about 1.5 pF while the channel is inverted in fast mode, and less in micropower mode, where the ripple row does not apply.
 - The fast-pin inverter (PMOS w=2u l=0.5u, NMOS w=1u l=0.6u) makes fastb. Both lengths are the rated ones because its gate swings the whole supply.
-- Wire loads of 1 to 3 fF sit on iref, fastb, the fast leg gate and the micropower leg node.
+- The schematic carries no wire loads. The drawn cell puts 34.5 fF on iref, 16.3 fF on the fast leg gate, 13.9 fF on fastb, 10.9 fF on vbn and 8.7 fF on the micropower leg node (layout notes).
 
 The two branches on vdd carry 8 uA in fast mode and 0.13 uA in micropower mode, not counting iref. This follows from the leg currents and was not measured at the supply pin.
 

@@ -211,7 +211,7 @@ The error rows compare the model's falling threshold with the whole detector's D
 
 | Run | Command | Netlist |
 |---|---|---|
-| sign-off | `signoff run signoff/polder_watch.toml` at commit 18c4ca8, and its watch-level decks at commit d6d742c, report in build/signoff/polder_watch/report.json | divider, bias cell, preamplifier stages, comparator and output driver extracted from their layouts (Magic, capacitance only), reference watch as its schematic |
+| sign-off | `signoff run signoff/polder_watch.toml` in the clean-clone CI at commit d6d742c, report in build/signoff/polder_watch/report.json | divider, bias cell, preamplifier stages, comparator and output driver extracted from their layouts (Magic, capacitance only), reference watch as its schematic |
 | model bench | bench `model` of the same sign-off run, parameters in its run folders (parameters.json) | blocks as in the sign-off run |
 | transfer records, current records | `make records-transistor` (scripts/transistor_records.py), build/records | preamplifier stages and comparator extracted, the rest as schematics, before the reference watch |
 | delay records, temperature records | `make records` (model/records.py), build/records | preamplifier stages and comparator extracted, the rest as schematics, before the reference watch |
