@@ -359,8 +359,8 @@ case, and says where that run has not been made yet.
        watch-level sweeps still take the transient fallback in 3 of 248 runs, and with the extracted
        watch they failed at its trip (design failure notes), so S1 stays open.
      - every sign-off bench at every corner in the sign-off run, with no transient-fallback note; the
-       integration decks at the eight crossings (`make crossings`, not run yet); the README's solver
-       options
+       integration decks at the eight crossings (`make crossings`, all 56 runs converged); the
+       README's solver options
    * - S2
      - CI took 2372 s and 131 minutes of CPU time before four more leaves were extracted, and a later
        machine may have 2 cores.
