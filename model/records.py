@@ -17,7 +17,7 @@ OVERDRIVES_MV = (5, 7, 10, 15, 20, 30, 50, 70, 100, 150, 200)
 POINTS_MV = (5, 10, 20, 50, 100, 200)  # transistor points, typical
 TEMPERATURES = (-40, -15, 27, 65, 105)
 STEP_AT = {"fast": "50n", "micro": "2u"}
-NETLIST = "every leaf extracted"
+NETLIST = "every leaf extracted but the watch"
 
 
 def sim(out, *arguments, jobs):

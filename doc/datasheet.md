@@ -60,8 +60,8 @@ All figures are over the four sign-off corners (typical tt 3.3 V 27 C, slow_cold
 | Threshold noise, micropower mode | rms at the rail, 10 Hz to 10 GHz, estimate from .noise | 237 | 277 | 318 | uV | model, model bench |
 | Response time, fast mode | rail 1.15 V to 1.03 V, 1 ns edge, from 1.08 V to reset at vdd/2 | 6.99 | 7.60 | 8.92 | ns | extracted, sign-off |
 | Response time, micropower mode | same step | 146 | 159 | 187 | ns | extracted, sign-off |
-| Response time, fast mode, 5 mV overdrive | rail 1.15 V to 1.075 V, typical | | 11.1 | | ns | extracted core, delay records |
-| Response time, micropower mode, 5 mV overdrive | rail 1.15 V to 1.075 V, typical | | 234 | | ns | extracted core, delay records |
+| Response time, fast mode, 5 mV overdrive | rail 1.15 V to 1.075 V, typical | | 11.9 | | ns | extracted, delay records |
+| Response time, micropower mode, 5 mV overdrive | rail 1.15 V to 1.075 V, typical | | 250 | | ns | extracted, delay records |
 | Response time, fast mode, 2 us after the fast pin rises | rail 1.2 V to 1.03 V, 1 ns edge | 7.25 | 7.94 | 9.34 | ns | extracted, sign-off |
 | Release on a rising rail, above the falling threshold | rail 0 V to 1.32 V in 20 us, fast mode | 27.7 | 30.1 | 30.1 | mV | extracted, sign-off |
 | Threshold shift under supply ripple | 100 mVpp at 50 MHz on vdd, vdd 3.3 V, fast mode | 0.05 | 0.09 | 0.23 | mV | extracted, sign-off |
@@ -172,7 +172,7 @@ The bias has no start-up circuit of its own. It is a mirror of iref, so it start
 
 ## Curves
 
-The curves are made by `make plots` (scripts/datasheet_plots.py) from the records of `make records` and `make records-transistor`. The transistor curves use the extracted core with the schematics of the divider, bias cell and output driver. The records were made before the reference watch was added and were not made again. With the watch, the sign-off run's thresholds, hysteresis and response times are the same as before it to the digits shown in the table above.
+The curves are made by `make plots JOBS=8` (scripts/datasheet_plots.py) from the records of `make records` and `make records-transistor`, run at commit b4a72e0. The transistor curves use the extracted layouts of every leaf but the reference watch, which is its schematic, as in the sign-off run.
 
 ![Transfer curve](datasheet/transfer.png)
 
@@ -184,11 +184,11 @@ Response time against the final rail level below 1.08 V, for a step from 1.15 V 
 
 ![Falling threshold against temperature](datasheet/threshold_temperature.png)
 
-Falling threshold of the model from -40 to 105 C at typical process and 3.3 V, with the mean and 3 sigma of 10 mismatch samples at each temperature, and the whole detector's DC sweeps of the same runs (temperature records). The nominal model follows the transistors within 0.1 mV at every temperature. Its mismatch spread is 25 to 34% wider than the transistors', because its block runs draw their devices apart from the whole detector's (model notes).
+Falling threshold of the model from -40 to 105 C at typical process and 3.3 V, with the mean and 3 sigma of 10 mismatch samples at each temperature, and the whole detector's DC sweeps of the same runs (temperature records). The nominal model follows the transistors within 0.1 mV at every temperature. Its mismatch spread is 0.94 to 1.12 times the transistors', because its block runs draw their devices apart from the whole detector's (model notes).
 
 ![Supply current](datasheet/supply_current.png)
 
-Supply current in each mode against temperature at typical process and 3.3 V, with the four corners (current records). The records and this plot were made before the reference watch was added and were not made again; the watch adds 0.17 to 0.37 uA in either mode over the corners (watch block testbench), and the table above gives the sign-off run with it.
+Supply current in each mode against temperature at typical process and 3.3 V, with the four corners (current records). The watch draws 0.17 to 0.37 uA of it in either mode over the corners (watch block testbench).
 
 ![Drawn core](datasheet/core_layout.png)
 
@@ -213,8 +213,8 @@ The error rows compare the model's falling threshold with the whole detector's D
 |---|---|---|
 | sign-off | `signoff run signoff/polder_watch.toml` in the clean-clone CI at commit d6d742c, report in build/signoff/polder_watch/report.json | divider, bias cell, preamplifier stages, comparator and output driver extracted from their layouts (Magic, capacitance only), reference watch as its schematic |
 | model bench | bench `model` of the same sign-off run, parameters in its run folders (parameters.json) | blocks as in the sign-off run |
-| transfer records, current records | `make records-transistor` (scripts/transistor_records.py), build/records | preamplifier stages and comparator extracted, the rest as schematics, before the reference watch |
-| delay records, temperature records | `make records` (model/records.py), build/records | preamplifier stages and comparator extracted, the rest as schematics, before the reference watch |
+| transfer records, current records | `make records-transistor` (scripts/transistor_records.py) at commit b4a72e0, build/records | as in the sign-off run |
+| delay records, temperature records | `make records` (model/records.py) at commit b4a72e0, build/records | as in the sign-off run |
 | watch block | `scripts/blockbench.sh benches/blocks/watch.sp CORNER` and `benches/blocks/watch_reference.sp` | watch schematic |
 | crossings run | `make crossings` or `scripts/blockbench.sh DECK CORNER` at the eight crossings (crossings notes) | block schematics |
 | bias block | `scripts/blockbench.sh benches/blocks/bias_startup.sp CORNER` | bias cell schematic |

@@ -75,21 +75,21 @@ Delay against overdrive, typical, for a step from 1.15 V to a final level below 
 
 | Final level below 1.08 V (mV) | 5 | 10 | 20 | 50 | 100 | 200 |
 |---|---|---|---|---|---|---|
-| fast, model (ns) | 11.05 | 9.99 | 8.94 | 7.86 | 7.44 | 7.31 |
-| fast, transistors (ns) | 11.13 | 9.91 | 8.74 | 7.41 | 6.66 | 6.18 |
-| micropower, model (ns) | 209.6 | 192.3 | 175.5 | 157.6 | 149.8 | 147.2 |
-| micropower, transistors (ns) | 233.6 | 208.8 | 183.1 | 156.3 | 141.8 | 132.0 |
+| fast, model (ns) | 11.49 | 10.28 | 9.12 | 7.99 | 7.56 | 7.42 |
+| fast, transistors (ns) | 11.92 | 10.39 | 9.04 | 7.60 | 6.82 | 6.32 |
+| micropower, model (ns) | 220.6 | 199.4 | 180.0 | 160.3 | 151.8 | 148.9 |
+| micropower, transistors (ns) | 249.8 | 218.7 | 188.4 | 159.0 | 143.7 | 133.6 |
 
-The model follows the transistors within 2.2% from 5 to 20 mV in fast mode and near the specification's step in micropower mode. With larger overdrives it is slow, by up to 18% in fast mode and 12% in micropower mode at 200 mV, and at 5 mV in micropower mode it is 10% fast. We have not traced where the transistors gain or lose that time against the model's stages, which saturate at the swings of the DC sweep.
+The model follows the transistors within 3.6% from 5 to 20 mV in fast mode and within 1% near the specification's step in micropower mode. With larger overdrives it is slow, by up to 17% in fast mode and 11% in micropower mode at 200 mV, and at 5 mV in micropower mode it is 12% fast. These records were made by `make plots JOBS=8` at commit b4a72e0, with every leaf but the watch extracted. We have not traced where the transistors gain or lose that time against the model's stages, which saturate at the swings of the DC sweep.
 
 Threshold against temperature, typical process at 3.3 V, from -40 to 105 C, the nominal run and 10 mismatch samples at each temperature (build/records/threshold_temperature.csv):
 
 | Figure | -40 C | -15 C | 27 C | 65 C | 105 C |
 |---|---|---|---|---|---|
-| fast, model less transistors, nominal (mV) | 0.027 | 0.054 | 0.095 | 0.078 | 0.051 |
-| fast, sigma of 10 samples, model / transistors (mV) | 3.28 / 2.73 | 3.34 / 2.75 | 3.40 / 2.71 | 3.43 / 2.66 | 3.45 / 2.63 |
-| micropower, model less transistors, nominal (mV) | 0.094 | 0.094 | 0.081 | 0.081 | 0.081 |
-| micropower, sigma of 10 samples, model / transistors (mV) | 3.48 / 2.68 | 3.53 / 2.69 | 3.58 / 2.72 | 3.62 / 2.72 | 3.65 / 2.72 |
+| fast, model less transistors, nominal (mV) | -0.085 | 0.079 | 0.027 | -0.011 | -0.047 |
+| fast, sigma of 10 samples, model / transistors (mV) | 2.60 / 2.33 | 2.64 / 2.37 | 2.69 / 2.43 | 2.72 / 2.44 | 2.74 / 2.49 |
+| micropower, model less transistors, nominal (mV) | 0.037 | 0.028 | 0.002 | -0.008 | -0.017 |
+| micropower, sigma of 10 samples, model / transistors (mV) | 2.60 / 2.71 | 2.59 / 2.69 | 2.57 / 2.71 | 2.57 / 2.70 | 2.56 / 2.71 |
 
 - The nominal model follows the whole detector within 0.1 mV at every temperature, and the nominal threshold moves by 0.2 mV at most from -40 to 105 C in either mode, which is the step of the DC sweeps.
-- With mismatch the model's spread is 25 to 34% wider than the transistors', and a single sample differs by up to 11.2 mV. The block testbenches of the model bench and the whole detector draw their mismatch separately, device for device, so a sample of the model is not the same circuit as the same sample of the whole detector. The records give the spread of each, not a sample-by-sample check of the model. The mismatch row of the specification is judged on the whole detector alone.
+- With mismatch the model's spread is 0.94 to 1.12 times the transistors', and a single sample differs by up to 7.4 mV. The block testbenches of the model bench and the whole detector draw their mismatch separately, device for device, so a sample of the model is not the same circuit as the same sample of the whole detector. The records give the spread of each, not a sample-by-sample check of the model. The mismatch row of the specification is judged on the whole detector alone.
