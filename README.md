@@ -91,7 +91,7 @@ make records    # model records at every corner and over temperature, into build
 make plots      # the datasheet curves into doc/datasheet (scripts/datasheet_plots.py)
 ```
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem, Magic, KLayout, make, python3 with pytest and pytest-xdist, the klayout module and matplotlib (for `make plots` and its tests), and the IHP SG13G2 PDK under PDK_ROOT. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. `make blocks CORNER=slow_hot` runs the block testbenches under benches/blocks, which are not gated. `.ci/run` is the CI job. It prints its wall and CPU time at the end, against 30 minutes on 8 cores and 150 minutes of CPU; its last run in a clean clone with an empty HOME took 1115 s and 127 minutes of CPU on 8 cores.
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem, Magic, KLayout, make, python3 with pytest and pytest-xdist, the klayout module and matplotlib (for `make plots` and its tests), and the IHP SG13G2 PDK under PDK_ROOT. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. `make blocks CORNER=slow_hot` runs the block testbenches under benches/blocks, which are not gated. `.ci/run` is the CI job. It prints its wall and CPU time at the end, against 30 minutes on 8 cores and 150 minutes of CPU; runs in clean clones with an empty HOME took 1115 s and 127 minutes of CPU at commit d6d742c, and 1164 s and 132 minutes at 143e53a, on 8 cores.
 
 ## Ports
 
