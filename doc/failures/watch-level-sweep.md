@@ -22,4 +22,4 @@ With every leaf extracted and the solver options shared by all benches (solver n
 
 We then ramped the reference down at 0.1 mV/us in a transient instead. The two modes read the same level, 4.3 to 5.2 mV below the DC figure because of the watch's response time, but in the sign-off run 1 of the 240 runs on the extracted watch and 4 of the 240 on the watch's schematic stopped at the trip with a timestep too small (trouble at vref or iref). Ten picofarads of decoupling on the reference pin cured the first of them and none of the others, and neither did a larger transient iteration limit (itl4 of 100).
 
-The whole detector now simulates the watch from its schematic (design failure notes, watch-extracted-power-up), and with the schematic the DC sweep from 0.75 V to 0.49 V converged in the four runs that the ramp had stopped. Both decks are DC sweeps again. A sweep through the drawn watch's trip stays open with the extracted watch.
+The whole detector now simulates the watch from its schematic (design failure notes, watch-extracted-power-up), and with the schematic the DC sweep from 0.75 V to 0.49 V converged in the four runs that the ramp had stopped. Both decks are DC sweeps again. In the clean-clone CI run 3 of the 248 sweeps still took the transient fallback: micropower mode at slow_cold read 0.5725 V against the fast-mode deck's 0.5715 V, but fast mode at slow_cold sample 12 and typical sample 9 read 0.5525 V and 0.6135 V against 0.5695 V and 0.6275 V from the micropower deck. A sweep that converges through the trip stays open, with the schematic and with the extracted watch.
