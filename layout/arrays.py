@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
-import subprocess
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-from core import MAGICRC, UNIT, Drawing, um
+from core import LAYOUT, UNIT, Drawing, run_magic, um
 
 ROOT = Path(__file__).resolve().parent.parent
-OUT = ROOT / 'build' / 'layout'
+OUT = LAYOUT
 
 # RESISTOR ARRAY
 # Every unit stands upright with a pad at each end. A chain runs along a row through the units of
@@ -42,17 +41,6 @@ RING_GAP = 760        # MIM to MIM; a top stack's TopMetal1 needs 1.64 um to the
 
 
 # GENERATED CELLS
-def run_magic(folder, lines, name):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / name).write_text('\n'.join(lines) + '\n')
-    result = subprocess.run(['magic', '-dnull', '-noconsole', '-rcfile', str(MAGICRC), name],
-                            cwd=folder, capture_output=True, text=True)
-    (folder / (name + '.log')).write_text(result.stdout + result.stderr)
-    # Magic reports a failing script line but still exits with status 0.
-    if result.returncode != 0 or 'Error parsing' in result.stdout + result.stderr:
-        sys.exit('magic failed on %s, see %s.log' % (name, folder / name))
-
-
 def generate(folder, cell, requests):
     """Draw each {name: (generator, {parameter: value})} with the kit's generator as cell NAME.
 
@@ -67,7 +55,7 @@ def generate(folder, cell, requests):
         script += ['magic::gencell sg13g2::%s %s {*}$params' % (device, name),
                    'cellname rename [instance list celldef %s] %s' % (name, name)]
     script += ['writeall force', 'quit -noprompt']
-    run_magic(folder, script, '%s_parts.tcl' % cell)
+    run_magic(script, '%s_parts.tcl' % cell, folder)
     return {name: read_rects(folder / (name + '.mag')) for name in requests}
 
 
@@ -643,7 +631,7 @@ def main():
     lines, centres = draw_divider(library, devices)
     script = ['drc off', 'cellname create divider', 'load divider', 'units microns'] + lines
     script += ['save divider', 'gds write divider_raw.gds', 'quit -noprompt']
-    run_magic(OUT, script, 'divider.tcl')
+    run_magic(script, 'divider.tcl', OUT)
     add_rhigh_implants(OUT / 'divider_raw.gds', OUT / 'divider.gds')
 
     centres = {letter: [(x / UNIT, y / UNIT) for x, y in points] for letter, points in centres.items()}

@@ -615,13 +615,14 @@ def draw_cell(cell, library, inner=()):
     return draw.lines
 
 
-def run_magic(lines, name):
-    LAYOUT.mkdir(parents=True, exist_ok=True)
-    script = LAYOUT / name
+def run_magic(lines, name, folder=None):
+    folder = folder or LAYOUT
+    folder.mkdir(parents=True, exist_ok=True)
+    script = folder / name
     script.write_text('\n'.join(lines) + '\n')
     result = subprocess.run(['magic', '-dnull', '-noconsole', '-rcfile', str(MAGICRC), str(script)],
-                            cwd=LAYOUT, capture_output=True, text=True)
-    (LAYOUT / (name + '.log')).write_text(result.stdout + result.stderr)
+                            cwd=folder, capture_output=True, text=True)
+    (folder / (name + '.log')).write_text(result.stdout + result.stderr)
     # Magic reports a failing script line but still exits with status 0.
     if result.returncode != 0 or 'Error parsing' in result.stdout + result.stderr:
         sys.exit('magic failed on %s, see %s.log' % (name, script))

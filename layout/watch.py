@@ -9,8 +9,7 @@ import core
 from arrays import Cell, DIRECTIONS, bottom_stack, cmim, cmim_array, rhigh, rhigh_array, top_stack
 from core import STRAP, UNIT, VIA, Row, every, fingers
 
-ROOT = Path(__file__).resolve().parent.parent
-OUT = ROOT / 'build' / 'layout'
+OUT = core.LAYOUT
 CELL = 'watch'
 
 # PLACEMENT PLAN
@@ -193,7 +192,6 @@ def level_shift_mv(centres, axis, vdd=3.3):
 
 def main():
     out = OUT
-    core.LAYOUT = out
     out.mkdir(parents=True, exist_ok=True)
     counts, (res_w, res_l), capacitors = read_passives()
     rows = string_rows(counts)
