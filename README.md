@@ -68,7 +68,7 @@ Planted faults, each a patch that the faults check applies to a copy (tests/faul
 | divider_tap_one_unit_low | the tap taken one unit low in the string (22 units above, 59 below) | falling_fast, 1.0983 V at typical; the model's falling threshold moves with it |
 | fast_leg_always_on | the gate of the bias cell's fast-mode leg wired to iref instead of fast_gate | current_micro, 196.2 uA at typical |
 
-signoff/pending holds no row that a check fails under. It lists two items of the project's own: the extracted watch, which is drawn and signed off in signoff/core.toml but simulated from its schematic in the whole detector (with its extracted layout the function row fails at fast_hot, design failure notes), and the detector as one drawn top cell, which is not built yet. Every binding row is met, and the stretch row response_fast_stretch (5 ns) is printed as missed, which gates nothing. The watch's limits that no row holds (a reference rising over 300 us or more, a reference falling slowly, and a hot power-up at 3.6 V with worst-case passives) are in the datasheet and the design review (W5, W6, W9).
+signoff/pending holds no row that a check fails under. It lists three items of the project's own: the extracted watch, which is drawn and signed off in signoff/core.toml but simulated from its schematic in the whole detector (with its extracted layout the function row fails at fast_hot, design failure notes), the three watch-level sweeps that reach the trip only through ngspice's transient fallback, and the detector as one drawn top cell, which is not built yet. Every binding row is met, and the stretch row response_fast_stretch (5 ns) is printed as missed, which gates nothing. The watch's limits that no row holds (a reference rising over 300 us or more, a reference falling slowly, and a hot power-up at 3.6 V with worst-case passives) are in the datasheet and the design review (W5, W6, W9).
 
 ## Simulating the IP
 
