@@ -7,7 +7,7 @@ CORNER ?= typical
 JOBS ?= 2
 TEST_JOBS ?= auto
 
-.PHONY: all netlists layout layout-png test signoff blocks crossings records records-transistor plots clean
+.PHONY: all netlists tb layout layout-png test signoff blocks crossings records records-transistor plots clean
 
 all: netlists layout
 
@@ -18,6 +18,19 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(dir $@) --netlist_filename $(notdir $@) $< > $@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { cat $@.log; echo "no .subckt $* in $@"; exit 1; }
+
+# TESTBENCH
+# xschem exits 0 on a missing symbol, so the instance line is checked before the run.
+TB_NETLIST := build/netlist/testbench/polder_watch_tb.spice
+
+tb: netlists
+	@mkdir -p $(dir $(TB_NETLIST)) build/tb $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	  -o $(dir $(TB_NETLIST)) --netlist_filename $(notdir $(TB_NETLIST)) xschem/testbench/polder_watch_tb.sch > $(TB_NETLIST).log 2>&1
+	@grep -q ' polder_watch$$' $(TB_NETLIST) || { cat $(TB_NETLIST).log; echo "no polder_watch instance in $(TB_NETLIST)"; exit 1; }
+	@{ printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck'; printf 'osdi %s\n' $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; } > build/tb/.spiceinit
+	cd build/tb && SPICE_USERINIT_DIR=$(CURDIR)/build/tb ngspice -b $(CURDIR)/$(TB_NETLIST) > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	@grep -E '^delay +=' build/tb/run.log || { tail -20 build/tb/run.log; exit 1; }
 
 layout: netlists
 	python3 layout/core.py
