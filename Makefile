@@ -7,17 +7,21 @@ CORNER ?= typical
 JOBS ?= 2
 TEST_JOBS ?= auto
 
-.PHONY: all netlists tb layout layout-png test signoff blocks crossings records records-transistor plots clean
+.PHONY: all netlists tb layout gds lef layout-png test signoff blocks crossings records records-transistor plots clean
 
 all: netlists layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/polder_watch.spice
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(dir $@) --netlist_filename $(notdir $@) $< > $@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { cat $@.log; echo "no .subckt $* in $@"; exit 1; }
+
+# The whole detector for the top cell's LVS, without the estimated wire loads
+build/netlist/polder_watch.spice: $(NETLISTS) $(wildcard spice/*.spice) scripts/ip_netlist.py
+	python3 scripts/ip_netlist.py $@
 
 # TESTBENCH
 # xschem exits 0 on a missing symbol, so the instance line is checked before the run.
@@ -36,6 +40,13 @@ layout: netlists
 	python3 layout/core.py
 	python3 layout/arrays.py
 	python3 layout/watch.py
+	python3 layout/top.py
+
+gds: layout
+	cp build/layout/polder_watch.gds build/polder_watch.gds
+
+lef: gds
+	python3 layout/top.py lef build/polder_watch.gds build/polder_watch.lef
 
 layout-png: layout
 	signoff extract signoff/core.toml
@@ -61,7 +72,7 @@ plots: records-transistor records
 	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check matplotlib
 	python3 scripts/datasheet_plots.py
 
-signoff: layout
+signoff: layout lef
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 
 clean:

@@ -1,0 +1,3 @@
+.subckt left out vss
+C1 out vss 1f
+.ends
