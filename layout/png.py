@@ -3,9 +3,9 @@ import klayout.db as db
 from view import styled_view
 
 CELLS = ['preamp_stage1', 'preamp_stage2', 'preamp_stage3', 'preamp_stage4', 'comparator', 'bias', 'output_driver',
-         'divider', 'watch']
+         'divider', 'watch', 'polder_watch']
 # Cells with rhigh are judged from the GDS that their script writes, and the others from Magic's.
-SCRIPT_GDS = {'divider', 'watch'}
+SCRIPT_GDS = {'divider', 'watch', 'polder_watch'}
 WIDTH = 900
 
 for cell in CELLS:

@@ -7,10 +7,13 @@ x3 vdd vss vbp vbn stage2p stage2n stage3p stage3n preamp_stage3
 x4 vdd vss vbp vbn stage3p stage3n outp outn preamp_stage4
 
 * WIRE LOADS
-xw1p stage1p vss cparasitic c=3f
-xw1n stage1n vss cparasitic c=3f
-xw2p stage2p vss cparasitic c=3f
-xw2n stage2n vss cparasitic c=3f
-xw3p stage3p vss cparasitic c=3f
-xw3n stage3n vss cparasitic c=3f
+* Wiring between the blocks in the drawn top cell: its extracted capacitance on each net less the
+* extracted leaves' own on their ports (signoff run signoff/ip.toml --only pex at d9b8bc0 and
+* signoff/core.toml's leaf netlists, scripts/wire_loads.py).
+xw1p stage1p vss cparasitic c=4.0f
+xw1n stage1n vss cparasitic c=7.2f
+xw2p stage2p vss cparasitic c=8.2f
+xw2n stage2n vss cparasitic c=10.9f
+xw3p stage3p vss cparasitic c=5.6f
+xw3n stage3n vss cparasitic c=3.3f
 .ends preamp

@@ -1,6 +1,6 @@
 # Layout
 
-Every leaf of the detector is drawn by a script, and `make layout` runs them after the netlists. layout/core.py draws the MOS cells (the four preamplifier stages, the comparator, the bias cell and the output driver) and the MOS rows of the watch. layout/arrays.py holds the rhigh and cmim arrays and draws the divider, and layout/watch.py draws the reference watch from both. signoff/core.toml judges the nine drawn cells.
+Every leaf of the detector is drawn by a script, and `make layout` runs them after the netlists. layout/core.py draws the MOS cells (the four preamplifier stages, the comparator, the bias cell and the output driver) and the MOS rows of the watch. layout/arrays.py holds the rhigh and cmim arrays and draws the divider, and layout/watch.py draws the reference watch from both. layout/top.py places the nine leaves in the top cell polder_watch and wires them. signoff/core.toml judges the nine drawn cells, and signoff/ip.toml the top cell.
 
 ## MOS cells
 
@@ -205,3 +205,51 @@ The script runs in signoff/core.toml as one command bench a cell (on the post-pr
 | watch | 0 | 0 |
 
 The counts are from the same run as the results above. Every separate spacing count of the script was 0 as well.
+
+## Top cell
+
+![polder_watch](layout/polder_watch.png)
+
+layout/top.py builds the top cell polder_watch in KLayout from the leaves' GDS files, places them by hand and wires them by a list of routes, one per net, in the script. There is no router: each route is a list of pins and corner points, and its horizontal runs are drawn on Metal4 and its vertical runs on Metal5 with a via stack at every turn. A pin of a leaf is the point of its port label, where the leaf has its port's Metal3 strap (or the layer of the label in the divider and the watch), and the route climbs to Metal4 or Metal5 there. vss runs on TopMetal1 and vdd on TopMetal2. `make gds` copies the cell to build/polder_watch.gds and `make lef` writes build/polder_watch.lef with Magic's `lef write -hide`.
+
+### Floorplan
+
+The cell is 424.76 by 247.25 um (105,020 um2) in two bands:
+
+| Band | Cells, left to right |
+|---|---|
+| lower | divider (mirrored top to bottom), stage 1 with the output driver above it, stage 2 (mirrored), bias cell |
+| upper | watch (turned a quarter, its MOS rows on the right), comparator, stage 4, stage 3 (mirrored) |
+
+The chain folds back between the bands, so the divider's tap and ref reach stage 1 and its hyst and hystb reach the driver over a few microns. Stage 2 and stage 3 are mirrored top to bottom, which brings the inputs of each stage level with the outputs of the stage before it. The first floorplan had them upright, and the stage 2 outputs rose 150 um to stage 3 with 38 fF each. The whole detector's response at slow_hot was then 10.00 ns, and the mirrored stages brought it to 9.45 ns.
+
+- tap and ref leave the divider on Metal4, turn up side by side in the 6 um channel between the divider and stage 1 and enter stage 1 over its inputs. A vss U on Metal4 and Metal5 surrounds the pair, and its top run at 66 um lies between the pair and the driver's reset, hyst and hystb.
+- The two long pairs, stage 2 to stage 3 and stage 4 to the comparator, rise with 3 um between their sides, because the coupling of a differential pair counts twice.
+- vbp and vbn rise from the bias cell to two Metal4 lines in the channel between the bands, and drop to each stage and the comparator. Stage 2, mirrored, takes both at its lower edge.
+- The area is 105,020 um2 against about 55,000 um2 in the plan. The leaves alone are 78,300 um2, and the rest is the channels and the empty corners above stage 2 and the bias cell.
+
+### Supplies and pins
+
+vss is a TopMetal1 strap along the lower edge, one through the channel under stage 4 and stage 3, one along the top of the watch and the comparator, and a 3 um strip down the right edge that joins them and is the vss pin. vdd is a TopMetal2 strap through the channel at 110 to 113 um, which is the vdd pin at the right edge, with a 3 um branch to each leaf's vdd. No strap runs over the divider's capacitor array, whose top plates are tap, h and ref. Every other port is a Metal4 or Metal5 wire to the cell's edge, labelled there. The pins are listed in the README.
+
+### Clearance
+
+The script checks its own metal before it writes the cell: every shape of a net on Metal2 to TopMetal2 must keep the layer's spacing from the shapes of every other net of the top cell and from every leaf shape that does not touch that net's own pad at a pin. It stops with a list of the places otherwise. tests/test_top.py runs the check on small cases (two nets just closer than the space and at the space, a leaf shape of another net on either side, a leaf shape under the net's own pad).
+
+### Wiring loads
+
+scripts/wire_loads.py takes the extracted top cell's capacitance on each net between blocks and subtracts what the extracted leaves hold on their ports of that net. The difference is the wiring of the top cell, and the estimated wire loads of spice/polder_watch.spice, spice/core.spice and spice/preamp.spice are set to it, so the leaf-by-leaf sign-off simulates the same wiring as the drawn top. The figures are from `signoff run signoff/ip.toml --only pex` at d9b8bc0 with signoff/core.toml's leaf netlists.
+
+| Net | Estimate before (fF) | Top cell wiring (fF) |
+|---|---|---|
+| tap, ref | 5, 5 | 10.6, 8.9 |
+| stage1p, stage1n | 3, 3 | 4.0, 7.2 |
+| stage2p, stage2n | 3, 3 | 8.2, 10.9 |
+| stage3p, stage3n | 3, 3 | 5.6, 3.3 |
+| prep, pren | 4, 4 | 9.4, 7.7 |
+| decision | 3 | 12.0 |
+| hyst, hystb | 8, 8 | 7.2, 6.3 |
+| reset | 10 | 16.4 |
+| vref, iref, fast | 10, 10, 10 | 22.9, 31.9, 1.6 |
+| watch_ok | 10 | 15.2 |
+| vbp, vbn | 20, 10 | 41.4, 51.5 |
