@@ -375,31 +375,21 @@ def render_cell(path, scale):
     return box, plt.imread(io.BytesIO(pixels.to_png_data()), format='png')
 
 
-def plot_core_layout(layout, output):
-    paths = [layout / (cell + '.gds') for cell in CELLS]
-    for path in paths:
-        if not path.is_file():
-            raise InputError('missing input %s (make layout)' % shown(path))
-    gap = 8.0   # um between cells
-    figure, axis = plt.subplots(figsize=(6, 3.2))
-    left = 0.0
-    for cell, path in zip(CELLS, paths):
-        box, image = render_cell(path, 6.0)
-        axis.imshow(image, extent=(left, left + box.width(), 0, box.height()),
-                    interpolation='antialiased')
-        axis.text(left + box.width() / 2, -4, '%s\n%.1f x %.1f um' % (cell, box.width(),
-                                                                     box.height()),
-                  ha='center', va='top', fontsize=6)
-        left += box.width() + gap
-    axis.set_xlim(-gap / 2, left - gap / 2)
-    axis.set_ylim(-22, None)
+def plot_layout(layout, output):
+    path = layout / 'polder_watch.gds'
+    if not path.is_file():
+        raise InputError('missing input %s (make layout)' % shown(path))
+    box, image = render_cell(path, 4.0)
+    figure, axis = plt.subplots(figsize=(6, 3.9))
+    axis.imshow(image, extent=(0, box.width(), 0, box.height()), interpolation='antialiased')
     axis.set_aspect('equal')
     axis.axis('off')
-    axis.set_title('Drawn core at one scale: NWell, Activ, GatPoly, Metal1 to Metal3')
-    footer(figure, 'Magic layouts from make layout (build/layout/CELL.gds), rendered with KLayout. '
-           'The divider, bias and output driver are not drawn.')
+    axis.set_title('polder_watch, %.2f x %.2f um (%.0f um2)' % (box.width(), box.height(),
+                                                                   box.width() * box.height()))
+    footer(figure, 'Top cell from make layout (layout/top.py, %s), rendered with KLayout: NWell, '
+           'Activ, GatPoly, Metal1 to TopMetal2, MIM.' % shown(path))
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    save(figure, output, 'core_layout.png')
+    save(figure, output, 'layout.png')
 
 
 # BIAS START-UP
@@ -437,7 +427,7 @@ PLOTS = {
     'threshold_temperature': lambda arguments: plot_threshold_temperature(arguments.records,
                                                                           arguments.out),
     'supply_current': lambda arguments: plot_supply_current(arguments.records, arguments.out),
-    'core_layout': lambda arguments: plot_core_layout(arguments.layout, arguments.out),
+    'layout': lambda arguments: plot_layout(arguments.layout, arguments.out),
 }
 
 

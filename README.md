@@ -70,6 +70,32 @@ Planted faults, each a patch that the faults check applies to a copy (tests/faul
 
 signoff/pending holds no row that a check fails under. It lists three items of the project's own: the extracted watch, which is drawn and signed off in signoff/core.toml but simulated from its schematic in the whole detector (with its extracted layout the function row fails at fast_hot, design failure notes), the three watch-level sweeps that reach the trip only through ngspice's transient fallback, and the detector as one drawn top cell, which is not built yet. Every binding row is met, and the stretch row response_fast_stretch (5 ns) is printed as missed, which gates nothing. The watch's limits that no row holds (a reference rising over 300 us or more, a reference falling slowly, and a hot power-up at 3.6 V with worst-case passives) are in the datasheet and the design review (W5, W6, W9).
 
+## Integration
+
+The IP is one drawn cell, polder_watch, 424.76 by 247.25 um (105,020 um2), with its origin at the lower left corner. `make gds` writes build/polder_watch.gds and `make lef` its abstract build/polder_watch.lef, in which every port is a pin on its own metal and all other metal is an obstruction. The symbol xschem/polder_watch.sym netlists as `X... vdd vss rail vref iref fast reset polder_watch`, the port order of the subcircuit in spice/polder_watch.spice. xschem/testbench/polder_watch_tb.sch places it with the sources below, and `make tb` runs it in ngspice on the schematic hierarchy (7.18 ns from the rail crossing 1.08 V to reset at half vdd, typical).
+
+Pins, in the LEF's coordinates:
+
+| Pin | Edge | Layer | Position (um) |
+|---|---|---|---|
+| vdd | right | TopMetal2 | y 111.25 to 114.25 |
+| vss | right | TopMetal1 | the whole right edge, a 3 um strip |
+| rail | bottom | Metal4 | x 101.72 |
+| fast | bottom | Metal5 | x 358.66 |
+| vref | left | Metal4 | y 33.65 |
+| reset | left | Metal4 | y 109.75 |
+| iref | top | Metal5 | x 198.44 |
+
+- vdd and vss are straps on TopMetal2 and TopMetal1 across the cell (layout notes). Connect them at the right edge with a strap of at least 3 um. The detector draws 193 uA in fast mode at typical (current_fast).
+- vref must come from the reference through its source impedance (the benches use 0.80 V through 1 kOhm). The reference filter is inside the cell.
+- iref is a current of 1 uA into the pin, which is the bias cell's NMOS diode and the watch's mirror gates.
+- fast must be raised at least 2 us before the first droop that fast mode must catch (Ports).
+- The reference must be present before reset can release, and a reference that arrives late or returns after an outage holds reset for up to 100 us (Ports).
+- reset drives 50 fF at the rated 10 ns. A larger load adds the driver's delay into it.
+- rail is the watched rail, taken from the point whose brown-out matters, with a route of its own to the pin, because a route beside a switching line couples into the tap.
+- Keep other routing off the cell. The divider's capacitor array (x 1.5 to 197.6, y 1.25 to 104.6) holds the tap, h and ref plates on TopMetal1, and any metal over it adds to the ratio of Ct and Cb. The cell uses every metal up to TopMetal2 elsewhere.
+- A simulation of the IP needs the solver options of the next section.
+
 ## Simulating the IP
 
 Every bench of both configurations runs with one set of ngspice options, and a simulation of the IP in a larger netlist needs the same set:
@@ -85,7 +111,10 @@ Without the 1 TOhm shunt from every node, operating points at ss and -40 C can f
 ```
 make signoff    # builds the netlists and the layout, then signoff run on each configuration in signoff/
 make test       # the tests of our own bench measurements, the model, the plot script, the layout rule script and the array placement, in parallel
-make layout     # draws every leaf in Magic into build/layout (make layout-png renders doc/layout)
+make layout     # draws every leaf in Magic and the top cell in KLayout into build/layout (make layout-png renders doc/layout)
+make gds        # the top cell as build/polder_watch.gds
+make lef        # its abstract, build/polder_watch.lef
+make tb         # the symbol's testbench in ngspice, schematic hierarchy, typical
 make crossings  # every block testbench and the integration decks at the crossings of the ranges, into build/crossings
 make records    # model records at every corner and over temperature, into build/records (model/records.py, model/records.toml)
 make plots      # the datasheet curves into doc/datasheet (scripts/datasheet_plots.py)
@@ -113,12 +142,12 @@ The reference must be present and settled before reset can release. When vref ar
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf cells (divider, bias, preamp_stage1 to 4, comparator, output_driver, watch); divider.py and preamp_stages.py write their regular schematics |
+| xschem | leaf cells (divider, bias, preamp_stage1 to 4, comparator, output_driver, watch); divider.py and preamp_stages.py write their regular schematics; the symbol of the whole detector (polder_watch.sym) and its testbench (testbench/polder_watch_tb.sch) |
 | spice | preamp, core and polder_watch, hand-written |
 | benches | the sign-off benches, plain ngspice decks; benches/blocks holds the block testbenches and benches/model the model's block runs |
 | model | the Python model (detector.py), its parameter extraction (extract.py), the model bench (bench.py), the records (records.py) and the configuration of the benches that only the records read (records.toml) |
-| layout | core.py draws the MOS cells in Magic, arrays.py the resistor and capacitor arrays and the divider, watch.py the reference watch; png.py renders their pictures |
-| scripts | the block testbench runner, the crossings run and its configuration, our own layout rule counts, the transistor runs for the datasheet and its plots |
-| signoff | the configurations of the detector (polder_watch.toml) and of the drawn cells (core.toml), our copies of the locked limits, and the pending list |
-| tests | tests of the bench measurements on ideal stand-in cells (the whole detector's and the drawn cells' own), of the model and the plot script on known answers and garbled inputs, of the rule script on small layouts and of the array placement, with their cases in tests/cases and the planted faults in tests/faults |
+| layout | core.py draws the MOS cells in Magic, arrays.py the resistor and capacitor arrays and the divider, watch.py the reference watch, top.py the top cell and its LEF; png.py renders their pictures |
+| scripts | the block testbench runner, the crossings run and its configuration, our own layout rule counts, the transistor runs for the datasheet and its plots, the top cell's LVS netlist (ip_netlist.py) and its wiring loads (wire_loads.py) |
+| signoff | the configurations of the detector (polder_watch.toml), of the drawn cells (core.toml) and of the drawn top cell (ip.toml), our copies of the locked limits, and the pending list |
+| tests | tests of the bench measurements on ideal stand-in cells (the whole detector's and the drawn cells' own), of the model and the plot script on known answers and garbled inputs, of the rule script on small layouts, of the array placement, of the top cell's clearance check and wiring loads, and of the symbol's pin order, with their cases in tests/cases and the planted faults in tests/faults |
 | doc | the datasheet (datasheet.md) and its curves (doc/datasheet), block notes (the watch in watch.md), the model notes, layout notes with pictures, margin, crossings and solver notes, the design review table and notes on design failures |
