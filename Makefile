@@ -7,7 +7,7 @@ CORNER ?= typical
 JOBS ?= 2
 TEST_JOBS ?= auto
 
-.PHONY: all netlists tb layout gds lef layout-png test signoff blocks crossings records records-transistor plots clean
+.PHONY: all netlists tb leaves layout gds lef layout-png test signoff blocks crossings records records-transistor plots clean
 
 all: netlists layout
 
@@ -36,10 +36,12 @@ tb: netlists
 	cd build/tb && SPICE_USERINIT_DIR=$(CURDIR)/build/tb ngspice -b $(CURDIR)/$(TB_NETLIST) > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	@grep -E '^delay +=' build/tb/run.log || { tail -20 build/tb/run.log; exit 1; }
 
-layout: netlists
+leaves: netlists
 	python3 layout/core.py
 	python3 layout/arrays.py
 	python3 layout/watch.py
+
+layout: leaves
 	python3 layout/top.py
 
 gds: layout

@@ -29,6 +29,7 @@ PAD = {'metal2': 0.4, 'metal3': 0.4, 'metal4': 0.4, 'metal5': 0.62, 'topmetal1':
 SPACE = {'metal2': 0.25, 'metal3': 0.25, 'metal4': 0.3, 'metal5': 0.3, 'topmetal1': 1.7, 'topmetal2': 2.0}
 WIRE = 0.3            # signal width, under the 0.39 um of the wide-line rule
 RAIL = 3.0            # supply straps and branches on the top metals
+SNAP = 1.5            # how far a pin may move under the plan's points beside it
 
 # PLACEMENT
 # Cell origin in the top cell and Magic's orientation. Two bands: the divider, stage 1 with the
@@ -116,13 +117,14 @@ class Top:
                 pins.append((len(coordinates) - 1, layer))
             else:
                 coordinates.append(point)
-        # Points beside a pin take the pin's exact coordinate, as the plan gives it to 0.01 um.
+        # Points beside a pin take the pin's exact coordinate, so a leaf drawn again with its port a
+        # little off keeps its routes. The clearance check judges the result.
         for index, _ in pins:
             x, y = coordinates[index]
             for neighbour in (index - 1, index + 1):
                 if 0 <= neighbour < len(coordinates) and neighbour not in [i for i, _ in pins]:
                     nx, ny = coordinates[neighbour]
-                    coordinates[neighbour] = (x if abs(nx - x) < 0.05 else nx, y if abs(ny - y) < 0.05 else ny)
+                    coordinates[neighbour] = (x if abs(nx - x) < SNAP else nx, y if abs(ny - y) < SNAP else ny)
         segments = list(zip(coordinates, coordinates[1:]))
         if layers is None:
             layers = ['metal4' if start[1] == end[1] else 'metal5' for start, end in segments]

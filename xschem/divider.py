@@ -14,7 +14,7 @@ BOTTOM_UNITS = 4
 CELL_SIDE = 17.27  # 0.45 pF cell, repeated for Ct and Ch
 CT_CELLS = 4
 CH_CELLS = 10
-CB_SIDE = 14.74  # 0.328 pF
+CB_SIDE = 13.45  # 0.272 pF, counting the drawn divider and top cell on the tap
 H_KICK_SIDE = 7.20  # 79 fF from hystb into h
 TAP_KICK_SIDE = 2.10  # 6.9 fF from hystb into the tap
 
@@ -93,7 +93,7 @@ def schematic():
     resistor(lines, "RD2", PITCH * len(nets), 0, "vss", "vss")
 
     # COMPENSATION (top plates on tap and h)
-    note(lines, 0, 130, "Ct, Cb and Ch in the ratio of their segments, counting the stage 1 gates and the string on the tap")
+    note(lines, 0, 130, "Ct, Cb and Ch in the ratio of their segments, counting the stage 1 gates, the string and the drawn wiring on the tap")
     note(lines, 0, 150, "CK1 steps h to its open level when hystb rises, CK2 steps the tap by the rest")
     x = 0
     for index in range(CT_CELLS):

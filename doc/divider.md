@@ -18,7 +18,7 @@ The cell also carries the reference filter, which gives the reference the same s
 
 ## Circuit
 
-- Each segment has a cap_cmim across it with the same RC product, so the capacitive ratio follows the resistive one and the tap follows a 1 ns rail edge. Ct is four 0.45 pF plates (17.27 um square) and Cb one 0.33 pF plate. Ch is ten 0.45 pF plates. The stage 1 gates (about 270 fF), the wire and the string's own capacitance count on the tap side, which is why Cb is smaller than 21/56 of Ct.
+- Each segment has a cap_cmim across it with the same RC product, so the capacitive ratio follows the resistive one and the tap follows a 1 ns rail edge. Ct is four 0.45 pF plates (17.27 um square) and Cb one 0.27 pF plate (13.45 um square). Ch is ten 0.45 pF plates. The stage 1 gates (about 270 fF), the string's own capacitance and the drawn wiring count on the tap side, which is why Cb is smaller than 21/56 of Ct. The drawn divider puts about 50 fF more on the tap than its schematic, and the top cell's wiring 10.6 fF, so Cb was cut from 0.33 pF by that much once the top cell was drawn (design failure notes, dip-hold-top-wiring).
 - Top plates face the tap and h, so the bottom-plate parasitics hang on the rail and vss.
 - The switch is an hv NMOS, w = 4 um in two fingers at the rated 0.6 um length. It measures 410 to 730 ohm against Rh's 400 kOhm.
 - When reset releases, hyst falls and the switch opens. hystb rises just after it and kicks h through 79 fF (CK1) and the tap through 6.9 fF (CK2), so both step to their open levels instead of recovering with the string's 3.8 us time constant. When reset asserts, the same capacitors pull the other way and the switch discharges Ch.

@@ -151,7 +151,7 @@ All figures in this section come from the extracted layouts, from `signoff run s
 | driver_delay (at most 1.2 ns) | 0.557 | 0.577 | 0.822 | 0.564 |
 | watch_level (0.50 to 0.72 V) | 0.6235 | 0.5715 | 0.5635 | 0.6755 |
 
-- The divider's step error moved from +0.63 mV (schematic, typical) to -1.09 mV, and from -0.89 to -2.76 mV at fast_hot, 0.24 mV inside the row. The drawn divider puts about 50 fF more on the tap (32.5 fF to vss, mostly the fringe of the top plates, and about 8 fF of Metal4) and 29 fF on ref. Cb 14.30 um square instead of 14.74 um would bring fast_hot to -2.18 mV in the extracted netlist, but would move the schematic's tuned figures too, and was not done.
+- The divider's step error moved from +0.63 mV (schematic, typical) to -1.09 mV, and from -0.89 to -2.76 mV at fast_hot, 0.24 mV inside the row. The drawn divider puts about 50 fF more on the tap (32.5 fF to vss, mostly the fringe of the top plates, and about 8 fF of Metal4) and 29 fF on ref. Cb 14.30 um square instead of 14.74 um would have brought fast_hot to -2.18 mV in the extracted netlist, but would have moved the schematic's tuned figures too, and was not done then. Once the top cell was drawn, Cb was cut to 13.45 um for the drawn divider and wiring (design failure notes, dip-hold-top-wiring).
 - The bias cell's wiring is 34.5 fF on iref, 16.3 fF on fast_gate, 13.9 fF on fastb and 10.9 fF on vbn, against the 1 to 3 fF that the schematic estimated. The output driver's first node carries 9.8 fF.
 - The watch level of the drawn watch equals its schematic's at typical (0.6235 V).
 
@@ -235,6 +235,24 @@ vss is a TopMetal1 strap along the lower edge, one through the channel under sta
 ### Clearance
 
 The script checks its own metal before it writes the cell: every shape of a net on Metal2 to TopMetal2 must keep the layer's spacing from the shapes of every other net of the top cell and from every leaf shape that does not touch that net's own pad at a pin. It stops with a list of the places otherwise. tests/test_top.py runs the check on small cases (two nets just closer than the space and at the space, a leaf shape of another net on either side, a leaf shape under the net's own pad).
+
+### Checks
+
+signoff/ip.toml lists the top cell alone, so its flattened layout is extracted whole, and judges it against build/netlist/polder_watch.spice, which scripts/ip_netlist.py writes from the levels of spice/ without their wire loads and the nine leaf netlists. Its row ip_response_fast runs benches/ip_response.sp, the step of response_fast on the extracted top cell with no SPICE of the levels above. The layout fault tests/faults/top_vbn_via_missing.patch leaves out the via that joins stage 2's vbn drop to the vbn line.
+
+`signoff run signoff/ip.toml` at f979732 ended with SIGNOFF PASS:
+
+| Check | Result |
+|---|---|
+| DRC | 0 errors |
+| LVS | match |
+| LEF | pins on their own metal, every other shape under an obstruction |
+| own rule counts | lu_b 0, wide_space 0 |
+| layout fault top_vbn_via_missing | caught by lvs |
+
+| Row (limit) | typical | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| ip_response_fast, whole extracted detector (at most 10 ns) | 8.07 | 7.39 | 9.45 | 9.11 |
 
 ### Wiring loads
 
