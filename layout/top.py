@@ -35,8 +35,8 @@ SNAP = 1.5            # how far a pin may move under the plan's points beside it
 # Cell origin in the top cell and Magic's orientation. Two bands: the divider, stage 1 with the
 # driver above it, stage 2 and the bias cell below; the watch turned on its side, the comparator,
 # stage 4 and stage 3 above. The chain folds back, so tap and ref reach stage 1 and hyst and hystb
-# reach the driver over a few microns. Stages 2 and 3 are mirrored top to bottom, which brings each
-# stage's inputs level with the outputs of the stage before it.
+# reach the driver over a few microns. Stages 2 and 3 and the comparator are mirrored top to bottom,
+# which brings each one's inputs level with the outputs of the stage before it.
 PLACE = {
     'divider': ('v', 84.92, 51.62),
     'preamp_stage1': ('0', 239.44, 0.25),
@@ -44,9 +44,9 @@ PLACE = {
     'preamp_stage2': ('v', 316.34, 75.71),
     'bias': ('0', 377.94, 1.18),
     'watch': ('90', 159.21, 182.63),
-    'comparator': ('0', 272.04, 120.25),
-    'preamp_stage4': ('0', 323.61, 120.25),
-    'preamp_stage3': ('v', 381.47, 190.21),
+    'comparator': ('v', 272.04, 244.97),
+    'preamp_stage4': ('v', 323.61, 151.34),
+    'preamp_stage3': ('v', 381.47, 123.21),
 }
 ORIENT = {'0': db.DTrans.R0, '90': db.DTrans.R270, '270': db.DTrans.R90, '180': db.DTrans.R180,
           'v': db.DTrans.M0, 'h': db.DTrans.M90}
@@ -207,19 +207,19 @@ def plan():
     top.stack('vss', 199.0, 85.51, 'metal4', 'metal5')
 
     # PREAMPLIFIER CHAIN
-    # The two long rises, stage 2 to stage 3 and stage 4 to the comparator, keep 3 um between the
-    # sides of the pair, because their coupling counts twice on a differential signal.
+    # The long rise from stage 2 to stage 3 keeps 3 um between the sides of the pair, because their
+    # coupling counts twice on a differential signal.
     top.route('stage1p', ['preamp_stage1.outp', (280.8, 23.41), (280.8, 18.41), 'preamp_stage2.inp'])
     top.route('stage1n', ['preamp_stage1.outn', (281.8, 20.41), (281.8, 15.41), 'preamp_stage2.inn'])
-    top.route('stage2p', ['preamp_stage2.outp', (352.4, 52.55), (352.4, 138.41), 'preamp_stage3.inp'])
-    top.route('stage2n', ['preamp_stage2.outn', (355.4, 55.55), (355.4, 135.41), 'preamp_stage3.inn'])
-    top.route('stage3p', ['preamp_stage3.outp', (349.66, 167.05), (349.66, 171.55), 'preamp_stage4.inp'])
-    top.route('stage3n', ['preamp_stage3.outn', (348.66, 170.05), (348.66, 174.55), 'preamp_stage4.inn'])
-    top.route('prep', ['preamp_stage4.outp', (295.8, 143.41), (295.8, 227.81), 'comparator.inp'])
-    top.route('pren', ['preamp_stage4.outn', (299.3, 140.41), (299.3, 230.81), 'comparator.inn'])
+    top.route('stage2p', ['preamp_stage2.outp', (352.4, 52.55), (352.4, 71.41), 'preamp_stage3.inp'])
+    top.route('stage2n', ['preamp_stage2.outn', (350.9, 55.55), (350.9, 68.41), 'preamp_stage3.inn'])
+    top.route('stage3p', ['preamp_stage3.outp', (350.0, 100.05), 'preamp_stage4.inp'])
+    top.route('stage3n', ['preamp_stage3.outn', (349.66, 103.05), (349.66, 97.05), 'preamp_stage4.inn'])
+    top.route('prep', ['preamp_stage4.outp', (296.8, 128.19), (296.8, 137.41), 'comparator.inp'])
+    top.route('pren', ['preamp_stage4.outn', (298.8, 131.19), (298.8, 134.41), 'comparator.inn'])
 
     # DECISION, DRIVER AND HYSTERESIS
-    top.route('decision', ['comparator.out', (246.0, 156.58), (246.0, 92.08), 'output_driver.in'])
+    top.route('decision', ['comparator.out', (246.0, 208.64), (246.0, 92.08), 'output_driver.in'])
     top.route('hyst', ['output_driver.hyst', (220.17, 106.0), (195.91, 106.0), 'divider.hyst'])
     top.route('hystb', ['output_driver.hystb', (221.17, 107.2), (194.41, 107.2), 'divider.hystb'])
     top.route('reset', ['output_driver.reset', (219.17, 108.5), (LEFT + WIRE / 2, 108.5)])
@@ -244,7 +244,7 @@ def plan():
         top.stack('vbn', x, y, 'metal4', 'metal5')
 
     # WATCH
-    top.route('watch_ok', ['watch.watch_ok', (247.0, 229.93), (247.0, 125.81), 'comparator.watch_ok'])
+    top.route('watch_ok', ['watch.watch_ok', (179.38, 232.5), (283.60, 232.5), 'comparator.watch_ok'])
     top.route('vref', ['divider.vref', (-1.0, 32.40), (-1.0, 105.0), (215.1, 105.0), (215.1, 132.33)])
     top.stack('vref', 215.1, 132.33, 'metal3', 'metal5')
     top.pads.setdefault(('vref', 'metal3'), db.Region()).insert(db.DBox(214.9, 132.13, 215.3, 132.53).to_itype(DBU))
@@ -265,9 +265,9 @@ def plan():
     top.rect('vss', 'topmetal1', RIGHT - RAIL, BOTTOM, RIGHT, 236.93 + half)
     top.rect('vss', 'topmetal1', 300.0, 119.0 - half, RIGHT, 119.0 + half)
     top.rect('vss', 'topmetal1', 161.21 - half, 236.93 - half, RIGHT, 236.93 + half)
-    top.route('vss', ['comparator.vss', (305.0, 135.41), (305.0, 119.0)], layers=['topmetal1'] * 2, width=RAIL)
+    top.route('vss', ['comparator.vss', (250.27, 236.93)], layers=['topmetal1'], width=RAIL)
     for cell, strap in (('preamp_stage1', low), ('preamp_stage2', low), ('bias', low), ('preamp_stage4', 119.0),
-                        ('preamp_stage3', 236.93), ('watch', 236.93)):
+                        ('preamp_stage3', 119.0), ('watch', 236.93)):
         top.route('vss', [cell + '.vss', (PINS[cell]['vss'][1], strap)], layers=['topmetal1'], width=RAIL)
     top.port('vss', 'topmetal1', RIGHT - half, 60.0)
 
