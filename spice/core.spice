@@ -8,8 +8,8 @@ xcomparator vdd vss vbp vbn prep pren watch_ok out comparator
 
 * WIRE LOADS
 * Wiring between the blocks in the drawn top cell: its extracted capacitance on each net less the
-* extracted leaves' own on their ports (signoff run signoff/ip.toml --only pex at d9b8bc0 and
-* signoff/core.toml's leaf netlists, scripts/wire_loads.py).
-xwp prep vss cparasitic c=9.4f
-xwn pren vss cparasitic c=7.7f
+* extracted leaves' own on their ports (signoff run signoff/ip.toml --only pex at ca9d513 and
+* signoff/core.toml's leaf netlists at 0e87e74, scripts/wire_loads.py).
+xwp prep vss cparasitic c=5.7f
+xwn pren vss cparasitic c=3.1f
 .ends core

@@ -11,20 +11,20 @@ xdriver vdd vss decision reset hyst hystb output_driver
 
 * WIRE LOADS
 * Wiring between the blocks in the drawn top cell: its extracted capacitance on each net less the
-* extracted leaves' own on their ports (signoff run signoff/ip.toml --only pex at d9b8bc0 and
-* signoff/core.toml's leaf netlists, scripts/wire_loads.py).
+* extracted leaves' own on their ports (signoff run signoff/ip.toml --only pex at ca9d513 and
+* signoff/core.toml's leaf netlists at 0e87e74, scripts/wire_loads.py).
 * The divider's Cb counts 5 fF of tap wiring, and the reference filter was matched with ref as
 * heavy as the tap.
-xwtap tap vss cparasitic c=10.6f
-xwref ref vss cparasitic c=8.9f
+xwtap tap vss cparasitic c=10.8f
+xwref ref vss cparasitic c=9.0f
 xwvref vref vss cparasitic c=22.9f
-xwvbp vbp vdd cparasitic c=41.4f
-xwvbn vbn vss cparasitic c=51.5f
-xwdecision decision vss cparasitic c=12.0f
-xwhyst hyst vss cparasitic c=7.2f
-xwhystb hystb vss cparasitic c=6.3f
+xwvbp vbp vdd cparasitic c=40.5f
+xwvbn vbn vss cparasitic c=52.1f
+xwdecision decision vss cparasitic c=13.7f
+xwhyst hyst vss cparasitic c=7.3f
+xwhystb hystb vss cparasitic c=6.4f
 xwreset reset vss cparasitic c=16.4f
 xwfast fast vss cparasitic c=1.6f
-xwiref iref vss cparasitic c=31.9f
-xwwatch_ok watch_ok vss cparasitic c=15.2f
+xwiref iref vss cparasitic c=31.4f
+xwwatch_ok watch_ok vss cparasitic c=9.6f
 .ends polder_watch

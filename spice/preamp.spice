@@ -8,12 +8,12 @@ x4 vdd vss vbp vbn stage3p stage3n outp outn preamp_stage4
 
 * WIRE LOADS
 * Wiring between the blocks in the drawn top cell: its extracted capacitance on each net less the
-* extracted leaves' own on their ports (signoff run signoff/ip.toml --only pex at d9b8bc0 and
-* signoff/core.toml's leaf netlists, scripts/wire_loads.py).
+* extracted leaves' own on their ports (signoff run signoff/ip.toml --only pex at ca9d513 and
+* signoff/core.toml's leaf netlists at 0e87e74, scripts/wire_loads.py).
 xw1p stage1p vss cparasitic c=4.0f
 xw1n stage1n vss cparasitic c=7.2f
-xw2p stage2p vss cparasitic c=8.2f
-xw2n stage2n vss cparasitic c=10.9f
-xw3p stage3p vss cparasitic c=5.6f
+xw2p stage2p vss cparasitic c=4.5f
+xw2n stage2n vss cparasitic c=6.9f
+xw3p stage3p vss cparasitic c=5.2f
 xw3n stage3n vss cparasitic c=3.3f
 .ends preamp

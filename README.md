@@ -60,11 +60,12 @@ Rows of our own, in the same runs:
 - Below the bias start-up no circuit can drive reset. The power_up bench prints the highest vdd at which reset was still low with the rail low (the earlier runs gave 1.16 to 1.44 V in fast mode and 0.52 to 1.30 V in micropower mode).
 - The mismatch band differs between the runs mostly by the draw, because each netlist gives the fixed seeds to other devices. On one earlier netlist with the watch extracted the same seeds gave 1.0644 V at the low end, below the row; other seeds give a sigma of 3.7 to 4.2 mV on any netlist (margin notes), so the margin of these rows is about 2 mV, not the 5 mV that this draw shows.
 
-Planted faults, each a patch that the faults check applies to a copy (tests/faults). The circuit faults patch a leaf's schematic and are built with `make layout`, so the drawn leaf is drawn again from the patched schematic before the rows run.
+Planted faults, each a patch that the faults check applies to a copy (tests/faults). The circuit faults patch a leaf's schematic and are built with `make leaves`, so the drawn leaf is drawn again from the patched schematic before the rows run.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | pair_well_on_vdd (signoff/core.toml) | a preamplifier pair's well tied to vdd instead of its common source | lvs |
+| top_vbn_via_missing (signoff/ip.toml) | the via that joins stage 2's vbn drop to the vbn line in the top cell left out | lvs |
 | divider_tap_one_unit_low | the tap taken one unit low in the string (22 units above, 59 below) | falling_fast, 1.0983 V at typical; the model's falling threshold moves with it |
 | fast_leg_always_on | the gate of the bias cell's fast-mode leg wired to iref instead of fast_gate | current_micro, 196.2 uA at typical |
 
