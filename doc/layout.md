@@ -214,19 +214,19 @@ layout/top.py builds the top cell polder_watch in KLayout from the leaves' GDS f
 
 ### Floorplan
 
-The cell is 424.76 by 247.25 um (105,020 um2) in two bands:
+The cell is 424.76 by 247.25 um (105,020 um2):
 
-| Band | Cells, left to right |
+| Part | Cells, left to right |
 |---|---|
-| lower | divider (mirrored top to bottom), stage 1 with the output driver above it, stage 2 (mirrored), bias cell |
-| upper | watch (turned a quarter, its MOS rows on the right), comparator, stage 4, stage 3 (mirrored) |
+| lower band | divider (mirrored top to bottom), stage 1 with the output driver above it, stage 2 (mirrored), bias cell |
+| above the lower band's right end | stage 4 over stage 2 and stage 3 over the bias cell, both mirrored |
+| upper band | watch (turned a quarter, its MOS rows on the right), comparator (mirrored) |
 
-The chain folds back between the bands, so the divider's tap and ref reach stage 1 and its hyst and hystb reach the driver over a few microns. Stage 2 and stage 3 are mirrored top to bottom, which brings the inputs of each stage level with the outputs of the stage before it. The first floorplan had them upright, and the stage 2 outputs rose 150 um to stage 3 with 38 fF each. The whole detector's response at slow_hot was then 10.00 ns, and the mirrored stages brought it to 9.45 ns.
+The chain folds back, so the divider's tap and ref reach stage 1 and its hyst and hystb reach the driver over a few microns. Stage 2, stage 3, stage 4 and the comparator are mirrored top to bottom, which brings the inputs of each level with the outputs of the one before it, and stage 3's outputs meet stage 4's inputs on one Metal4 line. The first floorplan had stage 3 and stage 4 in the upper band and every cell upright but stages 2 and 3, and the outputs of stage 2 rose 150 um to stage 3 with 38 fF each. The whole detector's response at slow_hot was then 10.00 ns. The present floorplan gives 9.23 ns, the same on the whole extracted cell as on the leaf-by-leaf sign-off with the wire loads below.
 
 - tap and ref leave the divider on Metal4, turn up side by side in the 6 um channel between the divider and stage 1 and enter stage 1 over its inputs. A vss U on Metal4 and Metal5 surrounds the pair, and its top run at 66 um lies between the pair and the driver's reset, hyst and hystb.
-- The two long pairs, stage 2 to stage 3 and stage 4 to the comparator, rise with 3 um between their sides, because the coupling of a differential pair counts twice.
-- vbp and vbn rise from the bias cell to two Metal4 lines in the channel between the bands, and drop to each stage and the comparator. Stage 2, mirrored, takes both at its lower edge.
-- The area is 105,020 um2 against about 55,000 um2 in the plan. The leaves alone are 78,300 um2, and the rest is the channels and the empty corners above stage 2 and the bias cell.
+- vbp and vbn rise from the bias cell to two Metal4 lines at 116 and 117.2 um, and drop to each stage and the comparator. Stage 2 takes both at its lower edge.
+- The area is 105,020 um2 against about 55,000 um2 in the plan. The leaves alone are 78,300 um2, and the rest is the channels and the empty corner above stage 3 and stage 4 (about 120 by 95 um).
 
 ### Supplies and pins
 
