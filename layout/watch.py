@@ -22,9 +22,11 @@ TRUNKS = {
 
 WATCH = dict(
     rows=[
+        # Mlost_hold is 1.36 um long so that it and its end dummy are exactly as wide as the 2u/4u dummy of
+        # Msettled_load that they replace. The row keeps its width, and the vdd spine and port stay put.
         Row('pmos', 'vdd', every('Mok_up'), every('Mnand_settled'), every('Mnand_pin'), every('Mlost_up'),
             every('Mlost_ref'), every('Msource'), every('Mbias'), every('Mtail_late'), every('Mpin_load'),
-            every('Msettled_load')),
+            every('Msettled_load'), every('Mlost_hold')),
         # The two fingers of Mlate_pin flank Mlate_slow, so both sides of the window pair share one centroid.
         Row('pmos', 'common_late', fingers('Mlate_pin', 1), every('Mlate_slow'), fingers('Mlate_pin', 1)),
         Row('nmos', 'vss', every('Mok_down'), every('Mnand_pin_down'), every('Mnand_settled_down'),

@@ -97,13 +97,19 @@ C {lab_pin.sym} 2180 -400 0 0 {name=l49 lab=iref}
 C {lab_pin.sym} 2220 -430 0 1 {name=l50 lab=lost}
 C {lab_pin.sym} 2220 -370 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 2220 -400 0 1 {name=l52 lab=vss}
-T {95 nA: lost stays low unless the pin sense conducts, also on a power-up} 2260 -410 0 0 0.2 0.2 {}
+T {95 nA: lost stays low unless the pin sense conducts} 2260 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -200 0 0 {name=Mclear l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 -200 0 0 {name=l53 lab=lost}
 C {lab_pin.sym} 2220 -230 0 1 {name=l54 lab=slow}
 C {lab_pin.sym} 2220 -170 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 2220 -200 0 1 {name=l56 lab=vss}
 T {empties the slow copy within tens of ns, so every outage restarts its delay} 2260 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 0 0 0 {name=Mlost_hold l=1.36u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 0 0 0 {name=l115 lab=hold}
+C {lab_pin.sym} 2220 30 0 1 {name=l116 lab=lost_ref}
+C {lab_pin.sym} 2220 -30 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 2220 0 0 1 {name=l118 lab=vdd}
+T {holds the mirror off while watch_ok is high, against the ramp current of its wiring on a power-up} 2260 -10 0 0 0.2 0.2 {}
 T {SLOW COPY AND WINDOW} 2900 -820 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 2700 -100 0 0 {name=RS[79:0] w=0.5e-6 l=30.78e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2700 -130 0 0 {name=l57 lab=vref,slow_string[78:0]}

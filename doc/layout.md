@@ -90,6 +90,7 @@ The watch is built from the top down: four MOS rows drawn by core.py (a PMOS row
 - The k = 0.19 string (162 units above level, 38 below) is spread so that its two parts share one centroid: every row holds its share of RB (10, 9, 9 and 10 units) spread through RT, and rows 3 and 4 are rows 2 and 1 reversed. The slow copy of the reference filter takes 10 units at each row end. From the placement, a gradient of 1% per 100 um moves the watch level by 0.000 mV in x and in y. The same array filled in reading order with RB as one block would move it by +0.71 mV in x and -2.53 mV in y.
 - The capacitor array is CS (4 cells), CB (4) and CT in a 3 by 3 grid inside a ring of 16 dummies of CS size on vss. Cbias, Cgate and Clate stand in a row below it.
 - The window pair reads Mlate_pin finger, Mlate_slow, Mlate_pin finger, so the two sides of the 4:1 pair share one centroid. Its dummies are tied to common_late.
+- Mlost_hold ends the PMOS row. Its length (1.36 um) makes the device and its end dummy exactly as wide as the 2u/4u dummy of Msettled_load that they replaced, so the row, the spines and the ports did not move when it was added.
 
 ## Areas
 
