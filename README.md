@@ -2,7 +2,7 @@
 
 polder-watch is a brown-out detector hard IP for IHP SG13G2. It watches the 1.2 V digital rail of a radio transceiver from the always-on 3.3 V supply and asserts reset when the rail falls through 1.08 V. It is built from sg13_hv devices only, so it keeps working while the rail collapses. The fast pin selects a 10 ns fast mode for transmit bursts or a micropower mode under 4 uA for sleep.
 
-A compensated rhigh divider scales the rail onto a tap. Four limiting preamplifier stages, each with a gain near sqrt(e), compare the tap with the 0.80 V reference, a continuous-time comparator with a swing clamp and a cascoded current-source output squares the decision, and an inverter chain drives reset. The comparator holds reset asserted during power-up until its first stage has headroom. Reset also shorts the bottom segment of the divider together with its capacitor, which sets 20 mV of hysteresis within nanoseconds, and switches a small load onto the tap that stands in for stage 1's bootstrapped gate while the rail rises. The reference passes through a filter with the tap's own source impedance, so that stage 1 kicks both inputs alike when the tail currents change. A reference watch holds reset asserted while the vref pin is below 0.19 vdd, and after the reference arrives or returns until a slow copy of the reference filter has caught up with it. It does this through a permit in the comparator's power-up hold, so a missing, late or lost reference can no longer make a low rail read healthy. A reference that sags slowly is not seen until it crosses 0.19 vdd (datasheet). Every leaf is drawn by a short script in Magic and passes DRC and LVS. The whole-detector sign-off simulates the divider, bias cell, preamplifier stages, comparator and output driver from their extracted layouts, and the reference watch from its schematic, because with its extracted layout a fast power-up at fast_hot holds reset for about 35 us (design failure notes).
+A compensated rhigh divider scales the rail onto a tap. Four limiting preamplifier stages, each with a gain near sqrt(e), compare the tap with the 0.80 V reference, a continuous-time comparator with a swing clamp and a cascoded current-source output squares the decision, and an inverter chain drives reset. The comparator holds reset asserted during power-up until its first stage has headroom. Reset also shorts the bottom segment of the divider together with its capacitor, which sets 20 mV of hysteresis within nanoseconds, and switches a small load onto the tap that stands in for stage 1's bootstrapped gate while the rail rises. The reference passes through a filter with the tap's own source impedance, so that stage 1 kicks both inputs alike when the tail currents change. A reference watch holds reset asserted while the vref pin is below 0.19 vdd, and after the reference arrives or returns until a slow copy of the reference filter has caught up with it. It does this through a permit in the comparator's power-up hold, so a missing, late or lost reference can no longer make a low rail read healthy. A reference that sags slowly is not seen until it crosses 0.19 vdd (datasheet). Every leaf is drawn by a short script in Magic and passes DRC and LVS. The whole-detector sign-off simulates the divider, bias cell, preamplifier stages, comparator and output driver from their extracted layouts, and the reference watch from its schematic. The extracted watch held reset for about 35 us after a fast power-up at fast_hot until Mlost_hold was added, and it has not yet been through the whole sign-off (design failure notes).
 
 ```
  rail ──┬─[Rt 21u]──┬─[Rb 56u]──┬─[Rh 4u]──┬── vss      fast ──► bias ◄── iref (1 uA)
