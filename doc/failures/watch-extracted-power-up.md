@@ -62,5 +62,6 @@ The watch extracted, in the whole detector (signoff sim with the watch's layout 
 
 - In the function bench at fast_hot lost now peaks at 87 mV instead of 1.45 V, and slow stays at 0.806 V.
 - DRC, LVS and the watch's own rule counts pass, and the watch level is unchanged.
+- In an outage of the pin for 200 ns (watch extracted, alone), lost reaches 1 V about 5.5 ns later than before, at typical and slow_cold, and the slow copy is still emptied to 0.23 mV or less.
 - The extra load on hold delays the watch's response to a lost pin by 0.3 ns extracted (7.3 ns to 7.6 ns at typical, watch alone) and by 0.1 ns in the schematic's block testbench, whose other figures are unchanged (reference watch notes).
 - The hot power-up of the crossing fast_wcs is not cured. There the overshoot of level_gate trips the pin sense, watch_ok falls and the mirror is free again, and in the block testbench the permit still drops after the ramp (hot-clear notes).
