@@ -17,12 +17,12 @@ save v(vdd) v(vref_source) v(reset)
 
 * The reference falls at 1 V/s in steps of 2 ms, each a DC point 2 mV below the last. Where
 * Newton's method fails at the trip, a DC sweep falls back on source stepping, which leaves 100 GOhm
-* on every node for the rest of the sweep and read the level up to 17 mV low, while a transient
+* on every node for the rest of the sweep and reads the level up to 17 mV low, while a transient
 * retries the point with a shorter step (design failure notes, watch-level-sweep). Finer steps land
-* more often half way through the comparator's flip, where a step can end in a NaN that ngspice
-* never clears. The points fall on the even millivolts of the former 1 mV sweep, so both read the
-* same level within 0.5 mV. The ramp ends at 0.49 V, so a level outside 0.49 to 0.75 V finds no
-* crossing and prints nothing.
+* more often part way through a flip of the watch or the comparator, where a step can end in a NaN
+* that ngspice never clears. The points fall on the even millivolts of the former 1 mV sweep, and
+* the two mostly read levels 0.5 mV apart. The ramp ends at 0.49 V, so a level outside 0.49 to
+* 0.75 V finds no crossing and prints nothing.
 tran 2m 261m 0 2m
 let half = v(vdd)[0] / 2
 set half = $&half

@@ -8,6 +8,10 @@ Every bench of both configurations runs with one set of ngspice options, the `[s
 
 A simulation of the IP in a larger netlist needs the same set. Without `rshunt` the operating point can fail at ss and -40 C, and ngspice then falls back to a transient start that leaves the comparator and the watch in whatever state their leakage favours. `noopiter` sends every operating point straight to gmin stepping. With every leaf extracted the direct iterations failed in most decks after all of their 1000 steps, and skipping them took the operating point of a threshold deck from 7.4 s to 2.4 s.
 
+## Source stepping
+
+Where ngspice finds a point of an analysis only by source stepping, it leaves the diagonal gmin of the matrix at the gmin option afterwards, 1e-11 S from every node to ground, for every later point of that analysis. The point itself is solved without it, and a point that gmin stepping finds leaves nothing behind. The transient fallback comes after a failed source stepping and keeps the same loading. In a DC sweep of the whole detector the loading pulls the watch's level node 12 mV down and moves the watch level by 9 to 17 mV, and the sign-off notes only the transient fallback (design failure notes, watch-level-sweep). A figure read from a DC sweep after such a point cannot be trusted, so the watch-level decks ramp the reference in a transient instead.
+
 ## Nodes held by leakage
 
 We looked for nodes that, at cold, have nothing but the leakage of off devices to hold them. The search ran operating points of the whole detector (schematics, ss, -40 C, vdd 3.0 V and 3.6 V, both modes) with and without a 1 TOhm shunt from every node, in four states: rail healthy (1.2 V), rail low (1.0 V), vref at 0 V, and iref open. A node that moved by more than 5 mV for 1 pA of shunt current has a source impedance above 5 GOhm. No node of any leaf connects only to gates and capacitor plates, so none floats in the structural sense.
