@@ -88,13 +88,13 @@ def test_largest_gate_voltage_beyond_either_rail(planted):
 
 
 # RISING RELEASE
-# 20 mV of hysteresis, plus 5.2 ns of delay and the 5 fF tap wire on the 66 mV/us ramp
+# 20 mV of hysteresis, plus 5.2 ns of delay and the tap's 10.8 fF wire load on the 66 mV/us ramp
 def test_release_on_a_rising_rail():
     code, figures = simulate("rising_release")
     assert code == 0
     assert figures["falling_v"] == pytest.approx(0.80 * 81 / 60, abs=0.3e-3)
-    assert figures["release_v"] == pytest.approx(0.80 * 77 / 56 + 0.85e-3, abs=0.3e-3)
-    assert figures["release_margin_mv"] == pytest.approx(20.75, abs=0.5)
+    assert figures["release_v"] == pytest.approx(0.80 * 77 / 56 + 1.40e-3, abs=0.3e-3)
+    assert figures["release_margin_mv"] == pytest.approx(21.35, abs=0.5)
 
 
 # Ct 0.4 pF too large puts the tap 10.6 mV above the string's ratio on the ramp, 14.6 mV at the rail.
@@ -152,21 +152,22 @@ def test_power_up_of_a_late_comparator():
 
 # DIP HELD BY THE HYSTERESIS
 # At 1.090 V with the switch closed the tap settles at 1.090 x 56/77 = 0.79273 V, 7.27 mV below ref.
-# Right after the trip it is still 0.4 mV above that, settling with the string time constant.
+# Right after the trip it is still 0.74 mV above that, settling with the string time constant, because
+# the tap's 10.8 fF wire load is outside the stand-in's exact capacitive ratio.
 def test_dip_held_by_an_exact_divider():
     code, figures = simulate("dip_hold")
     assert code == 0
     assert figures["released_ns"] == 0
-    assert 6.6 < figures["hold_margin_mv"] < 7.3
+    assert 6.2 < figures["hold_margin_mv"] < 6.9
 
 
 # Without the switch the tap settles at 1.090 x 60/81 = 0.80741 V, 7.41 mV above ref, and reset is low
-# for the whole window from 2.3 us to 6 us. The tap passes a few tenths of a millivolt higher on the way.
+# for the whole window from 2.3 us to 6 us. The tap passes 0.7 mV higher on the way.
 def test_dip_released_without_hysteresis():
     code, figures = simulate("dip_hold", "divider_no_switch", [("divider", "divider_no_switch")])
     assert code == 0
     assert figures["released_ns"] == pytest.approx(3700, abs=20)
-    assert figures["hold_margin_mv"] == pytest.approx(-7.41, abs=0.5)
+    assert figures["hold_margin_mv"] == pytest.approx(-8.1, abs=0.5)
 
 
 # DETECTORS THAT NEVER TRIP
