@@ -356,8 +356,9 @@ case, and says where that run has not been made yet.
        held only by leakage at cold found no structurally floating node; the watch's lost_ref and nand
        and the comparator's ready_src are held by off devices in some states, and with iref open every
        bias line is. None moves an output, so the circuit is unchanged (solver notes). The
-       watch-level sweeps still take the transient fallback in 3 of 248 runs, and with the extracted
-       watch they failed at its trip (design failure notes), so S1 stays open.
+       watch-level DC sweeps took the transient fallback in 3 of 248 runs and read 9.5 to 16.5 mV low
+       in 7 more after source stepping, which prints no note. They became ramps of the reference in
+       2 mV steps, which reach every level without a fallback (design failure notes, watch-level-sweep).
      - every sign-off bench at every corner in the sign-off run, with no transient-fallback note; the
        integration decks at the eight crossings (`make crossings`, all 56 runs converged); the
        README's solver options
