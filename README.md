@@ -52,9 +52,11 @@ Rows of our own, in the same runs:
 | ref_late | reset low for 0 ns, rail at 1.05 V, vref arriving late as a step or a 100 us ramp, both modes | 0 ns | 0 ns | 0 ns | met |
 | ref_drop | reset low for 0 ns after a trip at 1.075 V while vref falls to 0 V in 10 ns, both modes | 0 ns | 0 ns | 0 ns | met |
 
-`signoff run signoff/core.toml` ends with SIGNOFF PASS on the nine drawn cells: zero DRC errors, an LVS match on each, zero counts of our own LU.b and wide-line spacing script on each, the layout fault caught, and one row on each cell alone (layout notes). core_delay is 6.67 to 8.48 ns on the extracted layout against 8.5 ns.
+`signoff run signoff/core.toml` ends with SIGNOFF OPEN on the nine drawn cells: zero DRC errors, an LVS match on each, zero counts of our own LU.b and wide-line spacing script on each, the layout fault caught, and one row on each cell alone (layout notes), all met but core_delay. With the top cell's wiring between the stages as the core's wire loads, core_delay is 6.74 to 8.58 ns against its own budget of 8.5 ns, and it stands in signoff/pending.
 
-- In the leaves run, 3 of the 248 watch-level sweeps (fast mode at typical sample 9 and slow_cold sample 12, and micropower mode at slow_cold without mismatch) took ngspice's transient fallback at the trip, which the run prints as a note. The micropower one reads 1 mV above the fast-mode deck, but the two fast-mode samples read 17 mV and 14 mV below the micropower deck's level for the same sample, as fallback solutions did before (design failure notes, watch-level-sweep). They widen the fast-mode spread at slow_cold and typical, and the row is still met. In the schematic run the micropower deck failed outright at slow_cold (nominal and sample 20), so that column holds no micropower watch level. A transient ramp of the reference instead stopped 4 of 240 runs with a timestep too small (design failure notes, watch-level-sweep). A rerun of the sweeps found 7 more runs that read the level 9.5 to 16.5 mV low after source stepping, which prints no note. The decks now ramp the reference at 1 V/s in steps of 2 mV, and in `signoff sim` of both at the four corners with 30 samples every run reached its level without a fallback (same notes). The table above still holds the sweeps' figures.
+`signoff run signoff/ip.toml` ends with SIGNOFF PASS on the drawn top cell: zero DRC errors, an LVS match against the whole hierarchy, the LEF check, zero counts of our own rule script, the layout fault caught, and the response to the specification's step on the whole extracted detector, 7.24 to 9.23 ns with the worst at slow_hot, against 10 ns.
+
+- In the leaves run, 3 of the 248 watch-level sweeps (fast mode at typical sample 9 and slow_cold sample 12, and micropower mode at slow_cold without mismatch) took ngspice's transient fallback at the trip, which the run prints as a note. The micropower one reads 1 mV above the fast-mode deck, but the two fast-mode samples read 17 mV and 14 mV below the micropower deck's level for the same sample, as fallback solutions did before (design failure notes, watch-level-sweep). They widen the fast-mode spread at slow_cold and typical, and the row is still met. In the schematic run the micropower deck failed outright at slow_cold (nominal and sample 20), so that column holds no micropower watch level. A transient ramp of the reference instead stopped 4 of 240 runs with a timestep too small (design failure notes, watch-level-sweep). A rerun of the sweeps found 7 more runs that read the level 9.5 to 16.5 mV low after source stepping, which prints no note. A ramp of the reference at 1 V/s in steps of 2 mV reached every level on the earlier netlist, but stopped 19 of 240 runs with a timestep too small on the final one, so the decks are DC sweeps again and the item stays in signoff/pending (same notes).
 - The function bench prints the largest gate voltage, for the record: 3.64 V at fast_hot, 0.34 V above the PDK's 3.3 V gate rating (design review R10).
 - With the divider, bias cell and output driver drawn, response_fast grew by 0.24 ns at slow_hot (8.68 to 8.92 ns) and current_micro by 0.02 uA at typical.
 - Below the bias start-up no circuit can drive reset. The power_up bench prints the highest vdd at which reset was still low with the rail low (the earlier runs gave 1.16 to 1.44 V in fast mode and 0.52 to 1.30 V in micropower mode).

@@ -74,7 +74,7 @@ All figures are over the four sign-off corners (typical tt 3.3 V 27 C, slow_cold
 - The specification holds the supply current at the typical corner only (200 uA and 4 uA). The other corners come from the same testbench in the same run. The reference watch draws 0.24 uA of it at typical in either mode (0.17 to 0.37 uA over the corners, watch block testbench).
 - The threshold noise is an estimate from .noise, integrated over each mode's bandwidth as the model notes describe. It is two orders below the threshold window, and the specification sets no limit on it.
 - The largest gate voltage follows vdd and is 0.34 V above the PDK's 3.3 V rating at 3.6 V (fast_hot). The supply range of the specification reaches 3.6 V, and the design review keeps this as R10.
-- The detector is one drawn cell of 424.76 by 247.25 um, 105 022 um2 with its wiring, of which the nine leaves take 78 305 um2 (layout notes). Its pins and how to connect them are in the README's Integration section.
+- The detector is one drawn cell of 424.76 by 247.25 um, 105 022 um2 with its wiring, of which the nine leaves take 78 238 um2 (layout notes). Its pins and how to connect them are in the README's Integration section.
 
 ## Behaviour in special cases
 

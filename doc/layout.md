@@ -105,11 +105,11 @@ Each area is the bounding box reported by the lvs check as CELL.area_um2.
 | comparator | 5703 |
 | bias | 3194 |
 | output_driver | 608 |
-| divider | 20276 |
+| divider | 20209 |
 | watch | 30295 |
-| all nine | 78305 |
+| all nine | 78238 |
 
-The leaves alone take 78,300 um2 against the plan's 55,000 um2 for the whole detector. The divider's capacitor array with its ring (196 by 103 um) is about a third larger than planned, and the watch, which the plan put under the divider's capacitor array, is a cell of its own with arrays of its own. The MOS rows of the watch are about 120 um wide because of its long devices (up to 32 um).
+The leaves alone take 78,240 um2 against the plan's 55,000 um2 for the whole detector. The divider's capacitor array with its ring (196 by 103 um) is about a third larger than planned, and the watch, which the plan put under the divider's capacitor array, is a cell of its own with arrays of its own. The MOS rows of the watch are about 120 um wide because of its long devices (up to 32 um).
 
 The widest row (the tail) sets the width of each stage. The comparator is taller than the stages because it has eight rows. The permit devices of the reference watch added 12.2 um of height (5035 to 5703 um2). Mpermit_up has a short row of its own at the bottom, because a watch_ok gate strap in the row of Mready_load would have made that row taller and lengthened the decision spine that crosses it.
 
@@ -131,7 +131,7 @@ The layout fault tests/faults/pair_well_on_vdd.patch gives the pair row of every
 
 ## Results
 
-All figures in this section come from the extracted layouts, from `signoff run signoff/core.toml` on the nine drawn cells at commit 18c4ca8 with the README's solver options, except the schematic row of core_delay. That run ended with SIGNOFF PASS (spec 29 of 29, 76 s on 2 cores).
+All figures in this section come from the extracted layouts, from `signoff run signoff/core.toml` on the nine drawn cells in the clean-clone CI at commit 3bb0676, with the README's solver options and the top cell's wiring as the core's wire loads. That run ended with SIGNOFF OPEN: every check passed but core_delay, which is 8.58 ns at slow_hot against 8.5 ns and stands in signoff/pending (design failure notes, core-delay-top-wiring).
 
 | Check | Result |
 |---|---|
@@ -142,7 +142,8 @@ All figures in this section come from the extracted layouts, from `signoff run s
 
 | Row (limit) | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| divider_step (-3 to 3 mV) | -1.09 | 0.22 | 0.06 | -2.76 |
+| core_delay (at most 8.5 ns) | 7.40 | 6.74 | 8.58 | 8.35 |
+| divider_step (-3 to 3 mV) | 0.67 | 2.03 | 1.87 | -1.07 |
 | bias_tail_fast (1.55 to 2.3 uA) | 2.069 | 2.052 | 2.047 | 2.084 |
 | bias_bleed_fast (1.55 to 2.3 uA) | 2.031 | 1.999 | 2.015 | 2.061 |
 | bias_tail_micro (24 to 39 nA) | 33.89 | 33.77 | 33.83 | 34.14 |
@@ -152,16 +153,17 @@ All figures in this section come from the extracted layouts, from `signoff run s
 | driver_delay (at most 1.2 ns) | 0.557 | 0.577 | 0.822 | 0.564 |
 | watch_level (0.50 to 0.72 V) | 0.6235 | 0.5715 | 0.5635 | 0.6755 |
 
-- The divider's step error moved from +0.63 mV (schematic, typical) to -1.09 mV, and from -0.89 to -2.76 mV at fast_hot, 0.24 mV inside the row. The drawn divider puts about 50 fF more on the tap (32.5 fF to vss, mostly the fringe of the top plates, and about 8 fF of Metal4) and 29 fF on ref. Cb 14.30 um square instead of 14.74 um would have brought fast_hot to -2.18 mV in the extracted netlist, but would have moved the schematic's tuned figures too, and was not done then. Once the top cell was drawn, Cb was cut to 13.45 um for the drawn divider and wiring (design failure notes, dip-hold-top-wiring).
+- When the divider was first drawn its step error moved from +0.63 mV (schematic, typical) to -1.09 mV, and from -0.89 to -2.76 mV at fast_hot, 0.24 mV inside the row. The drawn divider puts about 50 fF more on the tap (32.5 fF to vss, mostly the fringe of the top plates, and about 8 fF of Metal4) and 29 fF on ref. Cb 14.30 um square instead of 14.74 um would have brought fast_hot to -2.18 mV in the extracted netlist, but would have moved the schematic's tuned figures too, and was not done then. Once the top cell was drawn, Cb was cut to 13.45 um for the drawn divider and wiring (design failure notes, dip-hold-top-wiring), which gives the figures above.
 - The bias cell's wiring is 34.5 fF on iref, 16.3 fF on fast_gate, 13.9 fF on fastb and 10.9 fF on vbn, against the 1 to 3 fF that the schematic estimated. The output driver's first node carries 9.8 fF.
 - The watch level of the drawn watch equals its schematic's at typical (0.6235 V).
 
 | core_delay (ns), limit 8.5 | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| extracted layout | 7.32 | 6.67 | 8.48 | 8.27 |
+| extracted layout, estimated wire loads (run at 18c4ca8) | 7.32 | 6.67 | 8.48 | 8.27 |
+| extracted layout, top cell's wiring (CI at 3bb0676) | 7.40 | 6.74 | 8.58 | 8.35 |
 | schematic, attempt 2 | 7.09 | 6.38 | 8.20 | 8.11 |
 
-The row is met at every corner, with 0.02 ns to spare at slow_hot. The extracted figures are those of the comparator with its permit devices; without them they were the same to 0.1 ps, and the decision node's extracted capacitance is 8.22 fF in both. The ready branch of the comparator, added after attempt 2 (a PMOS unit, a long PMOS diode, an NMOS diode and three sense units), took 0.05 ns of the 0.07 ns that attempt 2 left. The schematic row is `signoff sim` of the same bench on the schematics of the five cells at attempt 2, with the configuration's layout key emptied. Wiring capacitance in the extracted netlists (CELL.wiring_fF of the pex check) is 149, 118, 102 and 85 fF for stages 1 to 4 and 182 fF for the comparator (155 fF before the permit devices, most of the difference between vdd and vss). Each stage 1 output carries 17 to 18 fF of wiring and coupling, the comparator's load_inp and load_inn 11 and 15 fF, and its decision node 8 fF.
+With the estimated wire loads the row was met at every corner, with 0.02 ns to spare at slow_hot, and with the drawn top cell's wiring it is 0.08 ns over (design failure notes, core-delay-top-wiring). The extracted figures are those of the comparator with its permit devices; without them they were the same to 0.1 ps, and the decision node's extracted capacitance is 8.22 fF in both. The ready branch of the comparator, added after attempt 2 (a PMOS unit, a long PMOS diode, an NMOS diode and three sense units), took 0.05 ns of the 0.07 ns that attempt 2 left. The schematic row is `signoff sim` of the same bench on the schematics of the five cells at attempt 2, with the configuration's layout key emptied. Wiring capacitance in the extracted netlists (CELL.wiring_fF of the pex check) is 149, 118, 102 and 85 fF for stages 1 to 4 and 182 fF for the comparator (155 fF before the permit devices, most of the difference between vdd and vss). Each stage 1 output carries 17 to 18 fF of wiring and coupling, the comparator's load_inp and load_inn 11 and 15 fF, and its decision node 8 fF.
 
 The decision node dominates the delay. Deleting the extracted wiring capacitors of one net at a time from the slow_hot deck moved the delay by about 0.1 ns per fF on decision, and by far less on the load nodes and on the stage outputs.
 
@@ -227,7 +229,7 @@ The chain folds back, so the divider's tap and ref reach stage 1 and its hyst an
 
 - tap and ref leave the divider on Metal4, turn up side by side in the 6 um channel between the divider and stage 1 and enter stage 1 over its inputs. A vss U on Metal4 and Metal5 surrounds the pair, and its top run at 66 um lies between the pair and the driver's reset, hyst and hystb.
 - vbp and vbn rise from the bias cell to two Metal4 lines at 116 and 117.2 um, and drop to each stage and the comparator. Stage 2 takes both at its lower edge.
-- The area is 105,020 um2 against about 55,000 um2 in the plan. The leaves alone are 78,300 um2, and the rest is the channels and the empty corner above stage 3 and stage 4 (about 120 by 95 um).
+- The area is 105,020 um2 against about 55,000 um2 in the plan. The leaves alone are 78,240 um2, and the rest is the channels and the empty corner above stage 3 and stage 4 (about 120 by 95 um).
 
 ### Supplies and pins
 
@@ -241,7 +243,7 @@ The script checks its own metal before it writes the cell: every shape of a net 
 
 signoff/ip.toml lists the top cell alone, so its flattened layout is extracted whole, and judges it against build/netlist/polder_watch.spice, which scripts/ip_netlist.py writes from the levels of spice/ without their wire loads and the nine leaf netlists. Its row ip_response_fast runs benches/ip_response.sp, the step of response_fast on the extracted top cell with no SPICE of the levels above. The layout fault tests/faults/top_vbn_via_missing.patch leaves out the via that joins stage 2's vbn drop to the vbn line.
 
-`signoff run signoff/ip.toml` at f979732 ended with SIGNOFF PASS:
+`signoff run signoff/ip.toml` in the clean-clone CI at commit 3bb0676 ended with SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
@@ -253,7 +255,7 @@ signoff/ip.toml lists the top cell alone, so its flattened layout is extracted w
 
 | Row (limit) | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| ip_response_fast, whole extracted detector (at most 10 ns) | 8.07 | 7.39 | 9.45 | 9.11 |
+| ip_response_fast, whole extracted detector (at most 10 ns) | 7.89 | 7.24 | 9.23 | 8.89 |
 
 ### Wiring loads
 

@@ -63,3 +63,7 @@ We ran both decks at typical, slow_cold, slow_hot and fast_hot with 30 samples, 
 | fast_hot | micropower | 0.6750 V, 3.30 mV | 0.6752 V, 2.93 mV |
 
 In the 236 runs where the former sweep converged without help, the ramp reads 0.48 mV below or 0.52 mV above it in 211, within 0.75 mV in 20 more, where the ramp shortened its steps near the trip, and 1.48 mV below in 5. In those 5 the trip lies just above a point of the ramp, and the ramp's lag of about 0.1 mV carries it to the next point. The nominal levels are 0.6230 V, 0.5710 V, 0.5630 V and 0.6750 V in both modes. The two modes read the same level in 105 of the 124 pairs and within 1.1 mV in the rest, where the steps near the trip differ. In the sign-off's terms mean ±3 sigma spans 0.555 V at slow_hot to 0.684 V at fast_hot in both modes.
+
+## The ramp on the final netlist
+
+Those runs were made on the netlist before the watch gained Mlost_hold and before the wire loads were set to the drawn top cell's wiring. In the clean-clone CI at commit 3bb0676, with both, 19 of the 240 mismatch runs of the ramp stopped with a timestep too small (5 in fast mode, 14 in micropower mode, trouble reported at the tap or at vref), and the sign-off failed on them. The decks went back to the DC sweeps, which the sign-off passes, with the notes of transient fallback and the silent low readings after source stepping described above. A measurement of the watch level that neither ngspice's source stepping nor a stiff step at the trip can spoil is still open (signoff/pending).
