@@ -15,40 +15,40 @@ A compensated rhigh divider scales the rail onto a tap. Four limiting preamplifi
 
 ## Results
 
-The leaves column comes from `signoff run signoff/polder_watch.toml` (report in build/signoff/polder_watch/report.json) at the corners typical, slow_cold, slow_hot and fast_hot. In that run the divider, bias cell, preamplifier stages, comparator and output driver are their extracted layouts (Magic, capacitance only), and the reference watch is its schematic (see signoff/pending). The column is the run of the clean-clone CI at commit d6d742c, which ended with SIGNOFF PASS, and the same figures came from runs in the working tree. The schematic column is `signoff sim` of the same benches with `--schematic` (the watch-level decks at d6d742c, the others at 18c4ca8, whose benches are the same), every leaf a schematic, with no estimated wire loads inside the leaves. The core column is the previous sign-off run, in which only the preamplifier stages and the comparator were extracted and the rest were schematics with estimated wire loads. The drawn cells' own rows are in signoff/core.toml and the layout notes. The model rows compare the Python model (doc/model.md) with the whole detector's DC sweeps at each corner. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+The first figures column comes from `signoff run signoff/polder_watch.toml` in the clean-clone CI at commit 6335d4c, which ended with SIGNOFF PASS, at the corners typical, slow_cold, slow_hot and fast_hot. In that run the divider, bias cell, preamplifier stages, comparator and output driver are their extracted layouts (Magic, capacitance only), the wiring between them is the drawn top cell's (spice/), and the reference watch is its schematic (signoff/pending). The second column is the previous CI at commit d6d742c, with the same leaves extracted and the estimated wire loads of before the top cell. The schematic column is `signoff sim` of the same benches with `--schematic` (the watch-level decks at d6d742c, the others at 18c4ca8), every leaf a schematic, with the estimated wire loads of that time. The whole extracted top cell's response is in signoff/ip.toml (below). The drawn cells' own rows are in signoff/core.toml and the layout notes. The model rows compare the Python model (doc/model.md) with the whole detector's DC sweeps at each corner. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
-| Row | Limit | Leaves extracted | Core extracted (previous run) | Schematic | Status |
+| Row | Limit | Leaves extracted, top cell wiring | Leaves extracted, estimated wiring (previous run) | Schematic | Status |
 |---|---|---|---|---|---|
-| falling_fast, falling_micro | 1.065 to 1.095 V | 1.0799 to 1.0801 V | 1.0797 to 1.0801 V | 1.0799 to 1.0801 V | met |
-| falling_fast_mismatch, falling_micro_mismatch | mean ±3 sigma within 1.065 to 1.095 V, 30 samples | 1.0697 to 1.0899 V | 1.0711 to 1.0886 V | 1.0720 to 1.0897 V | met |
+| falling_fast, falling_micro | 1.065 to 1.095 V | 1.0799 to 1.0801 V | 1.0799 to 1.0801 V | 1.0799 to 1.0801 V | met |
+| falling_fast_mismatch, falling_micro_mismatch | mean ±3 sigma within 1.065 to 1.095 V, 30 samples | 1.0692 to 1.0920 V | 1.0697 to 1.0899 V | 1.0720 to 1.0897 V | met |
 | hysteresis_fast, hysteresis_micro | 12 to 28 mV | 19.8 to 20.0 mV | 19.8 to 20.0 mV | 19.8 to 20.0 mV | met |
-| response_fast | at most 10 ns | 6.99 to 8.92 ns, worst at slow_hot | 6.81 to 8.68 ns | 6.52 to 8.40 ns | met |
-| response_fast_stretch | at most 5 ns | 8.92 ns | 8.68 ns | 8.40 ns | stretch, missed |
-| response_micro | at most 1000 ns | 146 to 187 ns | 144 to 184 ns | 124 to 171 ns | met |
+| response_fast | at most 10 ns | 7.25 to 9.23 ns, worst at slow_hot | 6.99 to 8.92 ns, worst at slow_hot | 6.52 to 8.40 ns | met |
+| response_fast_stretch | at most 5 ns | 9.23 ns | 8.92 ns | 8.40 ns | stretch, missed |
+| response_micro | at most 1000 ns | 150 to 192 ns | 146 to 187 ns | 124 to 171 ns | met |
 | current_fast | at most 200 uA, typical | 193.0 uA | 193.0 uA | 193.0 uA | met |
-| current_micro | at most 4 uA, typical | 3.58 uA | 3.56 uA | 3.56 uA | met |
+| current_micro | at most 4 uA, typical | 3.58 uA | 3.58 uA | 3.56 uA | met |
 | divider_current | at most 0.3 uA | 0.102 to 0.237 uA | 0.102 to 0.237 uA | 0.102 to 0.237 uA | met |
-| ripple_shift | under 10 mV | 0.05 to 0.23 mV | 0.007 to 0.24 mV | 0.08 to 0.12 mV | met |
-| ripple_hold | reset peak at most 1.65 V | 1.7 to 2.4 mV | 1.4 to 2.1 mV | 1.5 to 2.1 mV | met |
+| ripple_shift | under 10 mV | 0.04 to 0.21 mV | 0.05 to 0.23 mV | 0.08 to 0.12 mV | met |
+| ripple_hold | reset peak at most 1.65 V | 1.7 to 2.4 mV | 1.7 to 2.4 mV | 1.5 to 2.1 mV | met |
 | function_typical, function | 0 errors | 0 at every corner | 0 at every corner | 0 at every corner | met |
-| model_fast, model_micro | within 3 mV | 0.03 to 0.09 mV, 0.001 to 0.06 mV | 0.02 to 0.09 mV, 0.05 to 0.08 mV | 0.03 to 0.09 mV, 0.002 to 0.06 mV | met |
+| model_fast, model_micro | within 3 mV | 0.03 to 0.09 mV, 0.001 to 0.06 mV | 0.03 to 0.09 mV, 0.001 to 0.06 mV | 0.03 to 0.09 mV, 0.002 to 0.06 mV | met |
 
 Rows of our own, in the same runs:
 
-| Row | Limit | Leaves extracted | Core extracted (previous run) | Schematic | Status |
+| Row | Limit | Leaves extracted, top cell wiring | Leaves extracted, estimated wiring (previous run) | Schematic | Status |
 |---|---|---|---|---|---|
 | mode_toggle_hold | reset at most 1.65 V while fast toggles at 5 MHz, rail at 1.12 V | under 1 uV | under 1 uV | under 1 uV | met |
 | power_up_fast, power_up_micro | reset low for 0 ns while vdd ramps from 1.8 V with the rail at 1.075 V | 0 ns | 0 ns | 0 ns | met |
-| rising_release | release at least 12 mV above the falling threshold, rail from 0 to 1.32 V in 20 us | 27.7 to 30.1 mV | 17.8 to 25.6 mV | 20.5 to 26.9 mV | met |
+| rising_release | release at least 12 mV above the falling threshold, rail from 0 to 1.32 V in 20 us | 20.9 to 28.0 mV | 27.7 to 30.1 mV | 20.5 to 26.9 mV | met |
 | dip_hold | reset low for 0 ns at 1.090 V after a 200 ns dip to 1.075 V from a rail at 1.32 V | 0 ns | 0 ns | 0 ns | met |
 | power_up_healthy_micro | reset low for 0 ns between its first assertion and its release, vdd from 0 V in 20 us, rail at 1.2 V, micropower mode | 0 ns | 0 ns | 0 ns | met |
-| fast_setup | response at most 10 ns to a step 2 us after the fast pin rises | 7.25 to 9.34 ns | 7.04 to 9.07 ns | 6.74 to 8.81 ns | met |
+| fast_setup | response at most 10 ns to a step 2 us after the fast pin rises | 7.49 to 9.64 ns | 7.25 to 9.34 ns | 6.74 to 8.81 ns | met |
 | collapse_fast_slow, collapse_fast_quick, collapse_micro_slow, collapse_micro_quick | reset low for 0 ns after its trip while the rail falls to 0 V in 1 us or 10 ns and stays there | 0 ns | 0 ns | 0 ns | met |
 | iref_open_fast, iref_open_micro | reset low for 0 ns above 1.8 V of vdd with iref open | 0 ns | 0 ns | 0 ns | met |
-| model_delay | model within 10% of response_fast, typical | 5.08% | 6.05% | 3.8% | met |
+| model_delay | model within 10% of response_fast, typical | 1.8% | 5.08% | 3.8% | met |
 | ref_lost_fast, ref_lost_micro, ref_lost_quick_fast, ref_lost_quick_micro | reset low for 0 ns once vdd is above 1.8 V, with vref at 0 V through a 20 us or 1 us vdd ramp and a rail dip to 1.03 V, printed only once reset releases after vref steps to 0.80 V | 0 ns | 0 ns | 0 ns | met |
-| ref_watch_level, ref_watch_level_micro | vref level at which reset asserts, DC sweep down from 0.75 V, rail 1.2 V: mean ±3 sigma within 0.50 to 0.72 V, 30 samples | 0.5510 to 0.6849 V | 0.556 to 0.685 V | 0.5527 to 0.6848 V, fast mode; micropower mode not measured (below) | met |
-| ref_watch_level_nominal, ref_watch_level_micro_nominal | the same without mismatch, 0.50 to 0.72 V | 0.5635 to 0.6755 V | 0.5635 to 0.6755 V | 0.5635 to 0.6755 V, fast mode | met |
+| ref_watch_level, ref_watch_level_micro | vref level at which reset asserts, DC sweep down from 0.75 V, rail 1.2 V: mean ±3 sigma within 0.50 to 0.72 V, 30 samples | 0.5518 to 0.6849 V | 0.5510 to 0.6849 V | 0.5527 to 0.6848 V, fast mode; micropower mode not measured (below) | met |
+| ref_watch_level_nominal, ref_watch_level_micro_nominal | the same without mismatch, 0.50 to 0.72 V | 0.5635 to 0.6755 V fast mode, 0.5555 to 0.6755 V micropower mode | 0.5635 to 0.6755 V | 0.5635 to 0.6755 V, fast mode | met |
 | ref_late | reset low for 0 ns, rail at 1.05 V, vref arriving late as a step or a 100 us ramp, both modes | 0 ns | 0 ns | 0 ns | met |
 | ref_drop | reset low for 0 ns after a trip at 1.075 V while vref falls to 0 V in 10 ns, both modes | 0 ns | 0 ns | 0 ns | met |
 
@@ -56,11 +56,11 @@ Rows of our own, in the same runs:
 
 `signoff run signoff/ip.toml` ends with SIGNOFF PASS on the drawn top cell: zero DRC errors, an LVS match against the whole hierarchy, the LEF check, zero counts of our own rule script, the layout fault caught, and the response to the specification's step on the whole extracted detector, 7.24 to 9.23 ns with the worst at slow_hot, against 10 ns.
 
-- In the leaves run, 3 of the 248 watch-level sweeps (fast mode at typical sample 9 and slow_cold sample 12, and micropower mode at slow_cold without mismatch) took ngspice's transient fallback at the trip, which the run prints as a note. The micropower one reads 1 mV above the fast-mode deck, but the two fast-mode samples read 17 mV and 14 mV below the micropower deck's level for the same sample, as fallback solutions did before (design failure notes, watch-level-sweep). They widen the fast-mode spread at slow_cold and typical, and the row is still met. In the schematic run the micropower deck failed outright at slow_cold (nominal and sample 20), so that column holds no micropower watch level. A transient ramp of the reference instead stopped 4 of 240 runs with a timestep too small (design failure notes, watch-level-sweep). A rerun of the sweeps found 7 more runs that read the level 9.5 to 16.5 mV low after source stepping, which prints no note. A ramp of the reference at 1 V/s in steps of 2 mV reached every level on the earlier netlist, but stopped 19 of 240 runs with a timestep too small on the final one, so the decks are DC sweeps again and the item stays in signoff/pending (same notes).
+- In the CI run the sign-off printed notes of ngspice's transient fallback for the watch-level decks and for one threshold_micro sweep. The micropower watch level without mismatch read 0.5555 V at slow_cold against 0.5635 V in fast mode, as fallback solutions read low before. A rerun of the watch-level sweeps on an earlier netlist found 12 of 248 that fell back and 9 that read 9.5 to 16.5 mV low, 7 of them after source stepping, which prints no note. A ramp of the reference in 2 mV steps reached every level on that netlist but stopped 19 of 240 runs with a timestep too small on the final one, so the decks are DC sweeps and the item stands in signoff/pending (design failure notes, watch-level-sweep). The rows are met.
 - The function bench prints the largest gate voltage, for the record: 3.64 V at fast_hot, 0.34 V above the PDK's 3.3 V gate rating (design review R10).
-- With the divider, bias cell and output driver drawn, response_fast grew by 0.24 ns at slow_hot (8.68 to 8.92 ns) and current_micro by 0.02 uA at typical.
+- With the divider, bias cell and output driver drawn, response_fast grew by 0.24 ns at slow_hot (8.68 to 8.92 ns), and with the top cell's wiring to 9.23 ns, the same as on the whole extracted top cell (9.23 ns, signoff/ip.toml).
 - Below the bias start-up no circuit can drive reset. The power_up bench prints the highest vdd at which reset was still low with the rail low (the earlier runs gave 1.16 to 1.44 V in fast mode and 0.52 to 1.30 V in micropower mode).
-- The mismatch band differs between the runs mostly by the draw, because each netlist gives the fixed seeds to other devices. On one earlier netlist with the watch extracted the same seeds gave 1.0644 V at the low end, below the row; other seeds give a sigma of 3.7 to 4.2 mV on any netlist (margin notes), so the margin of these rows is about 2 mV, not the 5 mV that this draw shows.
+- The mismatch band differs between the runs mostly by the draw, because each netlist gives the fixed seeds to other devices. On one earlier netlist with the watch extracted the same seeds gave 1.0644 V at the low end, below the row; other seeds give a sigma of 3.7 to 4.2 mV on any netlist (margin notes), so the margin of these rows is about 2 mV. This draw shows 3.0 mV at the high end.
 
 Planted faults, each a patch that the faults check applies to a copy (tests/faults). The circuit faults patch a leaf's schematic and are built with `make leaves`, so the drawn leaf is drawn again from the patched schematic before the rows run.
 
@@ -123,7 +123,7 @@ make records    # model records at every corner and over temperature, into build
 make plots      # the datasheet curves into doc/datasheet (scripts/datasheet_plots.py)
 ```
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem, Magic, KLayout, make, python3 with pytest and pytest-xdist, the klayout module and matplotlib (for `make plots` and its tests), and the IHP SG13G2 PDK under PDK_ROOT. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. `make blocks CORNER=slow_hot` runs the block testbenches under benches/blocks, which are not gated. `.ci/run` is the CI job. It prints its wall and CPU time at the end, against 30 minutes on 8 cores and 150 minutes of CPU; runs in clean clones with an empty HOME took 1115 s and 127 minutes of CPU at commit d6d742c, and 1164 s and 132 minutes at 143e53a, on 8 cores.
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem, Magic, KLayout, make, python3 with pytest and pytest-xdist, the klayout module and matplotlib (for `make plots` and its tests), and the IHP SG13G2 PDK under PDK_ROOT. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. `make blocks CORNER=slow_hot` runs the block testbenches under benches/blocks, which are not gated. `.ci/run` is the CI job. It prints its wall and CPU time at the end, against 30 minutes on 8 cores and 150 minutes of CPU; a run in a clean clone with an empty HOME took 1357 s and 159 minutes of CPU at commit 6335d4c on 8 cores, over the CPU budget by 9.5 minutes, against 1164 s and 132 minutes at 143e53a before the top cell, its configuration and its wiring loads.
 
 ## Ports
 

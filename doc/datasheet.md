@@ -49,23 +49,24 @@ All figures are over the four sign-off corners (typical tt 3.3 V 27 C, slow_cold
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Falling threshold, fast mode | DC sweep from 1.13 V down | 1.0799 | 1.0799 | 1.0801 | V | extracted, sign-off |
-| Falling threshold, fast mode, mismatch | 30 samples at each corner | 1.0709 | | 1.0889 | V | extracted, sign-off |
+| Falling threshold, fast mode, mismatch | 30 samples at each corner | 1.0692 | | 1.0920 | V | extracted, sign-off |
 | Falling threshold, micropower mode | DC sweep from 1.13 V down | 1.0801 | 1.0801 | 1.0801 | V | extracted, sign-off |
-| Falling threshold, micropower mode, mismatch | 30 samples at each corner | 1.0697 | | 1.0899 | V | extracted, sign-off |
+| Falling threshold, micropower mode, mismatch | 30 samples at each corner | 1.0693 | | 1.0920 | V | extracted, sign-off |
 | Rising threshold, fast mode | DC sweep from 1.06 V up | 1.0997 | 1.0999 | 1.0999 | V | extracted, sign-off |
 | Rising threshold, micropower mode | DC sweep from 1.06 V up | 1.1001 | 1.1001 | 1.1001 | V | extracted, sign-off |
 | Hysteresis, fast mode | rising less falling threshold | 19.8 | 20.0 | 20.0 | mV | extracted, sign-off |
 | Hysteresis, micropower mode | rising less falling threshold | 20.0 | 20.0 | 20.0 | mV | extracted, sign-off |
 | Threshold noise, fast mode | rms at the rail, 10 Hz to 10 GHz, estimate from .noise | 209 | 245 | 280 | uV | model, model bench |
 | Threshold noise, micropower mode | rms at the rail, 10 Hz to 10 GHz, estimate from .noise | 237 | 277 | 318 | uV | model, model bench |
-| Response time, fast mode | rail 1.15 V to 1.03 V, 1 ns edge, from 1.08 V to reset at vdd/2 | 6.99 | 7.60 | 8.92 | ns | extracted, sign-off |
-| Response time, micropower mode | same step | 146 | 159 | 187 | ns | extracted, sign-off |
+| Response time, fast mode | rail 1.15 V to 1.03 V, 1 ns edge, from 1.08 V to reset at vdd/2 | 7.25 | 7.84 | 9.23 | ns | extracted, sign-off |
+| Response time, fast mode, whole extracted top cell | same step | 7.24 | 7.89 | 9.23 | ns | extracted top cell, ip sign-off |
+| Response time, micropower mode | same step | 150 | 163 | 192 | ns | extracted, sign-off |
 | Response time, fast mode, 5 mV overdrive | rail 1.15 V to 1.075 V, typical | | 11.9 | | ns | extracted, delay records |
 | Response time, micropower mode, 5 mV overdrive | rail 1.15 V to 1.075 V, typical | | 250 | | ns | extracted, delay records |
-| Response time, fast mode, 2 us after the fast pin rises | rail 1.2 V to 1.03 V, 1 ns edge | 7.25 | 7.94 | 9.34 | ns | extracted, sign-off |
-| Release on a rising rail, above the falling threshold | rail 0 V to 1.32 V in 20 us, fast mode | 27.7 | 30.1 | 30.1 | mV | extracted, sign-off |
-| Threshold shift under supply ripple | 100 mVpp at 50 MHz on vdd, vdd 3.3 V, fast mode | 0.05 | 0.09 | 0.23 | mV | extracted, sign-off |
-| Reset peak under supply ripple | rail at 1.15 V, same ripple | 1.7 | 2.1 | 2.4 | mV | extracted, sign-off |
+| Response time, fast mode, 2 us after the fast pin rises | rail 1.2 V to 1.03 V, 1 ns edge | 7.49 | 8.17 | 9.64 | ns | extracted, sign-off |
+| Release on a rising rail, above the falling threshold | rail 0 V to 1.32 V in 20 us, fast mode | 20.9 | 25.8 | 28.0 | mV | extracted, sign-off |
+| Threshold shift under supply ripple | 100 mVpp at 50 MHz on vdd, vdd 3.3 V, fast mode | 0.04 | 0.11 | 0.21 | mV | extracted, sign-off |
+| Reset peak under supply ripple | rail at 1.15 V, same ripple | 1.7 | 2.0 | 2.4 | mV | extracted, sign-off |
 | Supply current, fast mode | vdd plus rail, rail 1.2 V, reset low | 191.0 | 193.0 | 194.8 | uA | extracted, sign-off |
 | Supply current, micropower mode | vdd plus rail, rail 1.2 V, reset low | 3.45 | 3.58 | 3.83 | uA | extracted, sign-off |
 | Divider current from the rail | rail 1.2 V | 0.102 | 0.148 | 0.237 | uA | extracted, sign-off |
@@ -136,7 +137,7 @@ The watch withholds the comparator's permit, and reset stays asserted, while the
 | Figure | typical | slow_cold | slow_hot | fast_hot | Source |
 |---|---|---|---|---|---|
 | Watch level, DC sweep of vref down, rail 1.2 V, either mode | 0.6235 V | 0.5715 V | 0.5635 V | 0.6755 V | extracted, sign-off |
-| Watch level, mean -3 sigma to mean +3 sigma, 30 samples, either mode | 0.615 to 0.633 V | 0.564 to 0.581 V | 0.556 to 0.573 V | 0.667 to 0.685 V | extracted, sign-off |
+| Watch level, mean -3 sigma to mean +3 sigma, 30 samples, either mode | 0.610 to 0.636 V | 0.557 to 0.585 V | 0.552 to 0.575 V | 0.665 to 0.685 V | extracted, sign-off |
 | Reset after vref falls to 0 V in 10 ns, rail healthy, fast and micropower mode | 6.08, 6.02 ns | 6.18, 6.11 ns | 7.79, 7.68 ns | 6.26, 6.20 ns | extracted, sign-off (ref_drop) |
 | Release after vref steps from 0 V to 0.80 V, rail healthy, fast and micropower mode | 51.9, 54.4 us | 88.0, 90.2 us | 52.6, 54.9 us | 29.1, 31.9 us | extracted, sign-off (ref_lost) |
 
@@ -148,7 +149,7 @@ The watch withholds the comparator's permit, and reset stays asserted, while the
 | vref falls to 0 V in 10 ns after a trip at 1.075 V: reset low | 0 ns | 0 ns | ref_drop and its row |
 
 - The watch level follows the supply (0.19 vdd), so it lies 0.57 to 0.68 V over the supply range and at least 120 mV below the reference. A lost pin drops the permit 5 to 6 ns after it passes 0.4 V (block testbench), long before ref has moved through its filter.
-- The delay after a late reference is the slow copy catching up, and it restarts after every outage of the pin, however short. Reset releases up to 90.2 us after vref settles (slow_cold, micropower mode), and the integrator should allow 100 us. The rows ref_watch_level and ref_watch_level_micro hold the level within 0.50 to 0.72 V at mean ±3 sigma; the nearest bounds are 0.556 V at slow_hot and 0.685 V at fast_hot, and both modes gave the same level in every sample.
+- The delay after a late reference is the slow copy catching up, and it restarts after every outage of the pin, however short. Reset releases up to 90.2 us after vref settles (slow_cold, micropower mode), and the integrator should allow 100 us. The rows ref_watch_level and ref_watch_level_micro hold the level within 0.50 to 0.72 V at mean ±3 sigma; the nearest bounds are 0.552 V at slow_hot and 0.685 V at fast_hot. A few of the sweeps reach the trip only through ngspice's fallbacks and read low, which widens the spread (signoff/pending).
 - The watch sees a rising reference only while it rises faster than about 54 mV per slow time constant, about 3 mV/us at typical and 6 mV/us at fast_hot. A 0 to 0.80 V ramp of 100 us is held at every corner. A ramp of 300 us is held at typical and slow_cold, but at slow_hot and fast_hot the permit comes 9 to 11 us before ref has passed the tap on a 1.05 V rail, and at 3.0 V and 105 C with best-case passives (crossings run) 54 us before. A ramp of 1 ms is taken for a settled reference at every corner (watch_reference block testbench, schematic, not gated).
 - After a vdd power-up with the reference present the permit comes 0.50 to 0.67 us into a 1 us ramp (block testbench, schematic). At ff, 3.6 V and 105 C with worst-case passives (crossings run) the end of the ramp fires the watch's clear, and reset is held for about 55 us more. The hold is on the safe side (design failure notes).
 - A falling reference is caught when the pin crosses the watch level. Until then it acts as a reference error, and the threshold follows 1.35 times vref. On a rail at 1.075 V after a trip, a fall to 0 V over 10 us leaves the permit on for 1.3 to 2.5 us while ref is below the tap, and a fall over 100 us for 15 to 28 us (same testbench). A reference that falls in 10 ns is caught before ref moves, which the row ref_drop holds.
@@ -211,10 +212,11 @@ The error rows compare the model's falling threshold with the whole detector's D
 
 | Run | Command | Netlist |
 |---|---|---|
-| sign-off | `signoff run signoff/polder_watch.toml` in the clean-clone CI at commit d6d742c, report in build/signoff/polder_watch/report.json | divider, bias cell, preamplifier stages, comparator and output driver extracted from their layouts (Magic, capacitance only), reference watch as its schematic |
+| sign-off | `signoff run signoff/polder_watch.toml` in the clean-clone CI at commit 6335d4c, report in build/signoff/polder_watch/report.json | divider, bias cell, preamplifier stages, comparator and output driver extracted from their layouts (Magic, capacitance only), the top cell's wiring between them, reference watch as its schematic |
+| ip sign-off | `signoff run signoff/ip.toml` in the same CI | the whole top cell extracted, watch included |
 | model bench | bench `model` of the same sign-off run, parameters in its run folders (parameters.json) | blocks as in the sign-off run |
-| transfer records, current records | `make records-transistor` (scripts/transistor_records.py) at commit b4a72e0, build/records | as in the sign-off run |
-| delay records, temperature records | `make records` (model/records.py) at commit b4a72e0, build/records | as in the sign-off run |
+| transfer records, current records | `make records-transistor` (scripts/transistor_records.py) at commit b4a72e0, build/records | as in the sign-off run, but with the estimated wire loads of before the top cell |
+| delay records, temperature records | `make records` (model/records.py) at commit b4a72e0, build/records | as in the sign-off run, but with the estimated wire loads of before the top cell |
 | watch block | `scripts/blockbench.sh benches/blocks/watch.sp CORNER` and `benches/blocks/watch_reference.sp` | watch schematic |
 | crossings run | `make crossings` or `scripts/blockbench.sh DECK CORNER` at the eight crossings (crossings notes) | block schematics |
 | bias block | `scripts/blockbench.sh benches/blocks/bias_startup.sp CORNER` | bias cell schematic |

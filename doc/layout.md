@@ -131,7 +131,7 @@ The layout fault tests/faults/pair_well_on_vdd.patch gives the pair row of every
 
 ## Results
 
-All figures in this section come from the extracted layouts, from `signoff run signoff/core.toml` on the nine drawn cells in the clean-clone CI at commit 3bb0676, with the README's solver options and the top cell's wiring as the core's wire loads. That run ended with SIGNOFF OPEN: every check passed but core_delay, which is 8.58 ns at slow_hot against 8.5 ns and stands in signoff/pending (design failure notes, core-delay-top-wiring).
+All figures in this section come from the extracted layouts, from `signoff run signoff/core.toml` on the nine drawn cells in the clean-clone CI at commit 6335d4c, with the README's solver options and the top cell's wiring as the core's wire loads. That run ended with SIGNOFF OPEN: every check passed but core_delay, which is 8.58 ns at slow_hot against 8.5 ns and stands in signoff/pending (design failure notes, core-delay-top-wiring).
 
 | Check | Result |
 |---|---|
@@ -160,7 +160,7 @@ All figures in this section come from the extracted layouts, from `signoff run s
 | core_delay (ns), limit 8.5 | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
 | extracted layout, estimated wire loads (run at 18c4ca8) | 7.32 | 6.67 | 8.48 | 8.27 |
-| extracted layout, top cell's wiring (CI at 3bb0676) | 7.40 | 6.74 | 8.58 | 8.35 |
+| extracted layout, top cell's wiring (CI at 6335d4c) | 7.40 | 6.74 | 8.58 | 8.35 |
 | schematic, attempt 2 | 7.09 | 6.38 | 8.20 | 8.11 |
 
 With the estimated wire loads the row was met at every corner, with 0.02 ns to spare at slow_hot, and with the drawn top cell's wiring it is 0.08 ns over (design failure notes, core-delay-top-wiring). The extracted figures are those of the comparator with its permit devices; without them they were the same to 0.1 ps, and the decision node's extracted capacitance is 8.22 fF in both. The ready branch of the comparator, added after attempt 2 (a PMOS unit, a long PMOS diode, an NMOS diode and three sense units), took 0.05 ns of the 0.07 ns that attempt 2 left. The schematic row is `signoff sim` of the same bench on the schematics of the five cells at attempt 2, with the configuration's layout key emptied. Wiring capacitance in the extracted netlists (CELL.wiring_fF of the pex check) is 149, 118, 102 and 85 fF for stages 1 to 4 and 182 fF for the comparator (155 fF before the permit devices, most of the difference between vdd and vss). Each stage 1 output carries 17 to 18 fF of wiring and coupling, the comparator's load_inp and load_inn 11 and 15 fF, and its decision node 8 fF.
@@ -243,7 +243,7 @@ The script checks its own metal before it writes the cell: every shape of a net 
 
 signoff/ip.toml lists the top cell alone, so its flattened layout is extracted whole, and judges it against build/netlist/polder_watch.spice, which scripts/ip_netlist.py writes from the levels of spice/ without their wire loads and the nine leaf netlists. Its row ip_response_fast runs benches/ip_response.sp, the step of response_fast on the extracted top cell with no SPICE of the levels above. The layout fault tests/faults/top_vbn_via_missing.patch leaves out the via that joins stage 2's vbn drop to the vbn line.
 
-`signoff run signoff/ip.toml` in the clean-clone CI at commit 3bb0676 ended with SIGNOFF PASS:
+`signoff run signoff/ip.toml` in the clean-clone CI at commit 6335d4c ended with SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
