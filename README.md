@@ -77,17 +77,17 @@ signoff/pending holds one row that a check fails under: core_delay in signoff/co
 
 The IP is one drawn cell, polder_watch, 424.76 by 247.25 um (105,020 um2), with its origin at the lower left corner. `make gds` writes build/polder_watch.gds and `make lef` its abstract build/polder_watch.lef, in which every port is a pin on its own metal and all other metal is an obstruction. The symbol xschem/polder_watch.sym netlists as `X... vdd vss rail vref iref fast reset polder_watch`, the port order of the subcircuit in spice/polder_watch.spice. xschem/testbench/polder_watch_tb.sch places it with the sources below, and `make tb` runs it in ngspice on the schematic hierarchy (7.18 ns from the rail crossing 1.08 V to reset at half vdd, typical).
 
-Pins, in the LEF's coordinates:
+Pins, in the LEF's coordinates, whose ORIGIN of 1.5 1.25 puts the cell's lower left corner at (-1.5, -1.25):
 
 | Pin | Edge | Layer | Position (um) |
 |---|---|---|---|
-| vdd | right | TopMetal2 | y 111.25 to 114.25 |
-| vss | right | TopMetal1 | the whole right edge, a 3 um strip |
-| rail | bottom | Metal4 | x 101.72 |
-| fast | bottom | Metal5 | x 358.66 |
-| vref | left | Metal4 | y 33.65 |
-| reset | left | Metal4 | y 109.75 |
-| iref | top | Metal5 | x 198.44 |
+| vdd | right | TopMetal2 | y 110.0 to 113.0 |
+| vss | right | TopMetal1 | x 420.26 to 423.26, the whole right edge |
+| rail | bottom | Metal4 | x 100.22 |
+| fast | bottom | Metal5 | x 357.16 |
+| vref | left | Metal4 | y 32.40 |
+| reset | left | Metal4 | y 108.50 |
+| iref | top | Metal5 | x 196.94 |
 
 - vdd and vss are straps on TopMetal2 and TopMetal1 across the cell (layout notes). Connect them at the right edge with a strap of at least 3 um. The detector draws 193 uA in fast mode at typical (current_fast).
 - vref must come from the reference through its source impedance (the benches use 0.80 V through 1 kOhm). The reference filter is inside the cell.
@@ -96,7 +96,7 @@ Pins, in the LEF's coordinates:
 - The reference must be present before reset can release, and a reference that arrives late or returns after an outage holds reset for up to 100 us (Ports).
 - reset drives 50 fF at the rated 10 ns. A larger load adds the driver's delay into it.
 - rail is the watched rail, taken from the point whose brown-out matters, with a route of its own to the pin, because a route beside a switching line couples into the tap.
-- Keep other routing off the cell. The divider's capacitor array (x 1.5 to 197.6, y 1.25 to 104.6) holds the tap, h and ref plates on TopMetal1, and any metal over it adds to the ratio of Ct and Cb. The cell uses every metal up to TopMetal2 elsewhere.
+- Keep other routing off the cell. The divider's capacitor array (x 0 to 196.1, y 0 to 103.4 in the same coordinates) holds the tap, h and ref plates on TopMetal1, and any metal over it adds to the ratio of Ct and Cb. The cell uses every metal up to TopMetal2 elsewhere.
 - A simulation of the IP needs the solver options of the next section.
 
 ## Simulating the IP
