@@ -21,22 +21,20 @@ LAYERS = {
     'via4': (66, 0), 'metal5': (67, 0), 'topvia1': (125, 0), 'topmetal1': (126, 0),
     'topvia2': (133, 0), 'topmetal2': (134, 0),
 }
-TEXT = {'metal4': (50, 25), 'metal5': (67, 25), 'topmetal1': (126, 25), 'topmetal2': (134, 25)}
 STACK = ['metal2', 'metal3', 'metal4', 'metal5', 'topmetal1', 'topmetal2']
 VIA_ABOVE = {'metal2': 'via2', 'metal3': 'via3', 'metal4': 'via4', 'metal5': 'topvia1', 'topmetal1': 'topvia2'}
 VIA_SIZE = {'via2': 0.19, 'via3': 0.19, 'via4': 0.19, 'topvia1': 0.42, 'topvia2': 0.9}
-PAD = {'metal2': 0.4, 'metal3': 0.4, 'metal4': 0.4, 'metal5': 0.62, 'topmetal1': 1.9, 'topmetal2': 1.9}
 SPACE = {'metal2': 0.25, 'metal3': 0.25, 'metal4': 0.3, 'metal5': 0.3, 'topmetal1': 1.7, 'topmetal2': 2.0}
 WIRE = 0.3            # signal width, under the 0.39 um of the wide-line rule
 RAIL = 3.0            # supply straps and branches on the top metals
 SNAP = 1.5            # how far a pin may move under the plan's points beside it
 
 # PLACEMENT
-# Cell origin in the top cell and Magic's orientation. Two bands: the divider, stage 1 with the
-# driver above it, stage 2 and the bias cell below; the watch turned on its side, the comparator,
-# stage 4 and stage 3 above. The chain folds back, so tap and ref reach stage 1 and hyst and hystb
-# reach the driver over a few microns. Stages 2 and 3 and the comparator are mirrored top to bottom,
-# which brings each one's inputs level with the outputs of the stage before it.
+# Cell origin in the top cell and Magic's orientation. Below: the divider, stage 1 with the driver
+# above it, stage 2 and the bias cell, with stage 4 over stage 2 and stage 3 over the bias cell.
+# Above: the watch turned on its side and the comparator. The chain folds back, so tap and ref reach
+# stage 1 and hyst and hystb reach the driver over a few microns. Stages 2 to 4 and the comparator
+# are mirrored top to bottom, which brings each one's inputs level with the outputs before it.
 PLACE = {
     'divider': ('v', 84.92, 51.62),
     'preamp_stage1': ('0', 239.44, 0.25),
