@@ -34,7 +34,7 @@ save v(vdd) v(rail) v(vref_source) v(reset_fast) v(reset_micro) v(reset_quick_fa
 + v(xfast.ramp_marker) v(xmicro.ramp_marker) v(xquick_fast.ramp_marker) v(xquick_micro.ramp_marker)
 * The largest step is 50 ns: between the edges of the sources, which ngspice takes as breakpoints,
 * the detectors sit still. The run ends 110 us after the step, about 20 us after the slowest release
-* (90.2 us, slow_cold, micropower mode).
+* with the watch's schematic (90.2 us, slow_cold, micropower mode). The drawn watch releases later.
 tran 10n 140u 0 50n
 let high = v(vdd)[length(v(vdd)) - 1] / 2
 set high = $&high
@@ -43,8 +43,8 @@ let step = time[1,points-1] - time[0,points-2]
 let before = time[1,points-1] lt 30u
 
 * RELEASE
-* The watch waits for its slow copy of the reference, 29 us to 91 us after the step. A detector's
-* figures are printed only once it has released reset after the step.
+* The watch waits for its slow copy of the reference, 29 us to 91 us after the step in its
+* schematic. A detector's figures are printed only once it has released reset after the step.
 let release_fast = -1
 let release_micro = -1
 let release_quick_fast = -1

@@ -262,7 +262,7 @@ case, and says where that run has not been made yet.
      - high
      - A slow copy of the reference filter (80 units and 2.1 pF, five times slower), driven by vref
        itself, so a power-up with the reference present is not delayed. As built, the permit waits
-       until the copy is within about 54 mV of vref (W5), 29 to 90 us after a step.
+       until the copy is within about 54 mV of vref (W5), 29 to 90 us after a step in the schematic.
      - ref_late row (step and 100 us ramp, both modes), every corner
    * - W2
      - The watch had no safe default and lost both races: with vref at 0 V the main path releases at
@@ -271,7 +271,7 @@ case, and says where that run has not been made yet.
      - high
      - watch_ok gates Mpermit in series with the comparator's ready sense, so a missing permit holds
        reset through Mhold. As built, the pin sense is a common-gate stage on the vref pin that drops
-       the permit 5 to 6 ns after the pin is lost, and Mpermit_up raises ready_b within nanoseconds.
+       the permit 5 to 6 ns after the pin is lost in the schematic, and Mpermit_up raises ready_b within nanoseconds.
      - ref_lost_fast, ref_lost_micro and ref_drop rows, every corner
    * - W3
      - A device on the decision node breaks core_delay, which had 0.02 ns to spare.
@@ -376,3 +376,9 @@ case, and says where that run has not been made yet.
      - low
      - Made again in full, from the same commit as the column with every leaf extracted.
      - README results table
+   * - W10
+     - The documents gave the watch schematic's timing for the drawn cell, whose watch is slower and
+       holds reset past 100 us at slow_cold.
+     - low
+     - Claims narrowed, 100 us withdrawn.
+     - none, no gated run times the drawn watch

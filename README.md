@@ -93,7 +93,7 @@ Pins, in the LEF's coordinates, whose ORIGIN of 1.5 1.25 puts the cell's lower l
 - vref must come from the reference through its source impedance (the benches use 0.80 V through 1 kOhm). The reference filter is inside the cell.
 - iref is a current of 1 uA into the pin, which is the bias cell's NMOS diode and the watch's mirror gates.
 - fast must be raised at least 2 us before the first droop that fast mode must catch (Ports).
-- The reference must be present before reset can release, and a reference that arrives late or returns after an outage holds reset for up to 100 us (Ports).
+- The reference must be present before reset can release, and a reference that arrives late or returns after an outage holds reset until the watch's slow copy has caught up (Ports).
 - reset drives 50 fF at the rated 10 ns. A larger load adds the driver's delay into it.
 - rail is the watched rail, taken from the point whose brown-out matters, with a route of its own to the pin, because a route beside a switching line couples into the tap.
 - Keep other routing off the cell. The divider's capacitor array (x 0 to 196.1, y 0 to 103.4 in the same coordinates) holds the tap, h and ref plates on TopMetal1, and any metal over it adds to the ratio of Ct and Cb. The cell uses every metal up to TopMetal2 elsewhere.
@@ -139,7 +139,7 @@ The project needs `signoff`, the sign-off command installed on this machine, bes
 
 The fast pin must be raised at least 2 us before the first droop that fast mode must catch, so that the tails and bleeds settle. The function bench checks a dip to 1.063 V 2 us after fast rises. After a change to micropower mode the bias takes up to about 6.5 us to settle.
 
-The reference must be present and settled before reset can release. When vref arrives after vdd, or returns after an outage of any length, reset is held until the watch's slow copy has caught up with it, 29 to 90 us after the reference settles; allow 100 us. A vdd power-up with the reference already present is not delayed, except at ff, 3.6 V and 105 C with worst-case passives, where the watch can hold reset for about 55 us more (datasheet).
+The reference must be present and settled before reset can release. When vref arrives after vdd, or returns after an outage of any length, reset is held until the watch's slow copy has caught up with it. With the watch as its schematic this takes 29 to 90 us after the reference settles (datasheet). The drawn watch releases later, and at slow_cold in micropower mode it still holds reset 100 us after the reference settles, so no release time is given for the drawn cell. A vdd power-up with the reference already present is not delayed, except at ff, 3.6 V and 105 C with worst-case passives, where the watch can hold reset for about 55 us more (datasheet).
 
 ## Files
 

@@ -13,7 +13,7 @@ polder-watch is a brown-out detector hard IP for IHP SG13G2, built from sg13_hv 
        └──► reference watch ──────────────────────┘
 ```
 
-A compensated divider of 81 rhigh units scales the rail onto the tap. Four limiting preamplifier stages with a gain of about 1.65 each compare the tap with the reference, and a continuous-time comparator and an inverter chain drive reset. While reset is high a switch shorts the bottom 4 units of the string, which moves the threshold up by 20 mV. The bias cell mirrors iref into the tail and bleed currents of every stage, and the fast pin scales them all by 60. The reference watch compares the vref pin with 0.19 vdd and with a slow copy of the reference filter, and while either check fails it withholds the comparator's permit, so the comparator's power-up hold keeps reset asserted. The preamplifier stages and the comparator are drawn in Magic. The divider, bias cell, output driver and watch exist as schematics only.
+A compensated divider of 81 rhigh units scales the rail onto the tap. Four limiting preamplifier stages with a gain of about 1.65 each compare the tap with the reference, and a continuous-time comparator and an inverter chain drive reset. While reset is high a switch shorts the bottom 4 units of the string, which moves the threshold up by 20 mV. The bias cell mirrors iref into the tail and bleed currents of every stage, and the fast pin scales them all by 60. The reference watch compares the vref pin with 0.19 vdd and with a slow copy of the reference filter, and while either check fails it withholds the comparator's permit, so the comparator's power-up hold keeps reset asserted. Every leaf is drawn in Magic, and the leaves are placed and wired in one drawn top cell, polder_watch (layout notes).
 
 ## Ports
 
@@ -38,9 +38,8 @@ A compensated divider of 81 rhigh units scales the rail onto the tap. Four limit
 | Bias current iref | | 1.0 | | uA |
 | Load on reset | | | 50 | fF |
 | Fast pin setup before a droop | 2 | | | us |
-| Reference settled before reset can release (late-reference rule) | | | 100 | us |
 
-The fast pin must rise at least 2 us before the first droop that fast mode has to catch, so that the tails and bleeds have settled. Reset is valid once vdd is above 1.8 V. Below that it is not a power-on reset of vdd (see the special cases). When vref arrives after vdd, or returns after an outage of any length, reset stays asserted until the watch's slow copy has caught up, 29 to 90.2 us after vref settles (ref_lost testbench, extracted core). A vdd power-up with vref already present is not delayed at the four sign-off corners. At ff, 3.6 V and 105 C with worst-case passives it can be held for about 55 us more (reference watch, below).
+The fast pin must rise at least 2 us before the first droop that fast mode has to catch, so that the tails and bleeds have settled. Reset is valid once vdd is above 1.8 V. Below that it is not a power-on reset of vdd (see the special cases). When vref arrives after vdd, or returns after an outage of any length, reset stays asserted until the watch's slow copy has caught up. With the watch as its schematic and the other blocks extracted this takes 29 to 90.2 us after vref settles (ref_lost testbench, sign-off). The drawn watch releases later, and at slow_cold in micropower mode it still holds reset 100 us after vref settles, so no release time is given for the drawn cell. A vdd power-up with vref already present is not delayed at the four sign-off corners. At ff, 3.6 V and 105 C with worst-case passives it can be held for about 55 us more (reference watch, below).
 
 ## Electrical characteristics
 
@@ -132,14 +131,14 @@ With 1 GOhm from iref to vss in place of the current source, reset stays asserte
 
 ### Reference watch
 
-The watch withholds the comparator's permit, and reset stays asserted, while the vref pin is below 0.19 vdd (the watch level) or a slow copy of the reference filter is more than about 54 mV below the pin. It has a fixed bias of its own, mirrored from iref, and draws 0.24 uA at typical in either mode (the watch block notes).
+The watch withholds the comparator's permit, and reset stays asserted, while the vref pin is below 0.19 vdd (the watch level) or a slow copy of the reference filter is more than about 54 mV below the pin. It has a fixed bias of its own, mirrored from iref, and draws 0.24 uA at typical in either mode (the watch block notes). The figures below come from the sign-off run, which simulates the watch from its schematic with the other blocks extracted. The drawn watch is slower, both to assert reset after vref falls and to release it after vref steps up.
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | Source |
 |---|---|---|---|---|---|
-| Watch level, DC sweep of vref down, rail 1.2 V, either mode | 0.6235 V | 0.5715 V | 0.5635 V | 0.6755 V | extracted, sign-off |
-| Watch level, mean -3 sigma to mean +3 sigma, 30 samples, either mode | 0.610 to 0.636 V | 0.557 to 0.585 V | 0.552 to 0.575 V | 0.665 to 0.685 V | extracted, sign-off |
-| Reset after vref falls to 0 V in 10 ns, rail healthy, fast and micropower mode | 6.08, 6.02 ns | 6.18, 6.11 ns | 7.79, 7.68 ns | 6.26, 6.20 ns | extracted, sign-off (ref_drop) |
-| Release after vref steps from 0 V to 0.80 V, rail healthy, fast and micropower mode | 51.9, 54.4 us | 88.0, 90.2 us | 52.6, 54.9 us | 29.1, 31.9 us | extracted, sign-off (ref_lost) |
+| Watch level, DC sweep of vref down, rail 1.2 V, either mode | 0.6235 V | 0.5715 V | 0.5635 V | 0.6755 V | watch schematic, sign-off |
+| Watch level, mean -3 sigma to mean +3 sigma, 30 samples, either mode | 0.610 to 0.636 V | 0.557 to 0.585 V | 0.552 to 0.575 V | 0.665 to 0.685 V | watch schematic, sign-off |
+| Reset after vref falls to 0 V in 10 ns, rail healthy, fast and micropower mode | 6.08, 6.02 ns | 6.18, 6.11 ns | 7.79, 7.68 ns | 6.26, 6.20 ns | watch schematic, sign-off (ref_drop) |
+| Release after vref steps from 0 V to 0.80 V, rail healthy, fast and micropower mode | 51.9, 54.4 us | 88.0, 90.2 us | 52.6, 54.9 us | 29.1, 31.9 us | watch schematic, sign-off (ref_lost) |
 
 | Case | Fast mode | Micropower mode | Testbench, row |
 |---|---|---|---|
@@ -148,8 +147,8 @@ The watch withholds the comparator's permit, and reset stays asserted, while the
 | vref starts late, as a step or a 100 us ramp, rail at 1.05 V: reset low | 0 ns | 0 ns | ref_late and its row |
 | vref falls to 0 V in 10 ns after a trip at 1.075 V: reset low | 0 ns | 0 ns | ref_drop and its row |
 
-- The watch level follows the supply (0.19 vdd), so it lies 0.57 to 0.68 V over the supply range and at least 120 mV below the reference. A lost pin drops the permit 5 to 6 ns after it passes 0.4 V (block testbench), long before ref has moved through its filter.
-- The delay after a late reference is the slow copy catching up, and it restarts after every outage of the pin, however short. Reset releases up to 90.2 us after vref settles (slow_cold, micropower mode), and the integrator should allow 100 us. The rows ref_watch_level and ref_watch_level_micro hold the level within 0.50 to 0.72 V at mean ±3 sigma; the nearest bounds are 0.552 V at slow_hot and 0.685 V at fast_hot. A few of the sweeps reach the trip only through ngspice's fallbacks and read low, which widens the spread (signoff/pending).
+- The watch level follows the supply (0.19 vdd), so it lies 0.57 to 0.68 V over the supply range and at least 120 mV below the reference. In the schematic a lost pin drops the permit 5 to 6 ns after it passes 0.4 V (block testbench), long before ref has moved through its filter. The drawn watch alone takes 7.6 ns at typical (design failure notes).
+- The delay after a late reference is the slow copy catching up (Operating conditions), and it restarts after every outage of the pin, however short. The rows ref_watch_level and ref_watch_level_micro hold the level within 0.50 to 0.72 V at mean ±3 sigma; the nearest bounds are 0.552 V at slow_hot and 0.685 V at fast_hot. A few of the sweeps reach the trip only through ngspice's fallbacks and read low, which widens the spread (signoff/pending).
 - The watch sees a rising reference only while it rises faster than about 54 mV per slow time constant, about 3 mV/us at typical and 6 mV/us at fast_hot. A 0 to 0.80 V ramp of 100 us is held at every corner. A ramp of 300 us is held at typical and slow_cold, but at slow_hot and fast_hot the permit comes 9 to 11 us before ref has passed the tap on a 1.05 V rail, and at 3.0 V and 105 C with best-case passives (crossings run) 54 us before. A ramp of 1 ms is taken for a settled reference at every corner (watch_reference block testbench, schematic, not gated).
 - After a vdd power-up with the reference present the permit comes 0.50 to 0.67 us into a 1 us ramp (block testbench, schematic). At ff, 3.6 V and 105 C with worst-case passives (crossings run) the end of the ramp fires the watch's clear, and reset is held for about 55 us more. The hold is on the safe side (design failure notes).
 - A falling reference is caught when the pin crosses the watch level. Until then it acts as a reference error, and the threshold follows 1.35 times vref. On a rail at 1.075 V after a trip, a fall to 0 V over 10 us leaves the permit on for 1.3 to 2.5 us while ref is below the tap, and a fall over 100 us for 15 to 28 us (same testbench). A reference that falls in 10 ns is caught before ref moves, which the row ref_drop holds.

@@ -18,7 +18,7 @@ The watch has a fixed bias of its own in both modes, so it draws the same curren
 
 The watch level is the node level of an rhigh string across vdd, 162 units above and 38 below, so k = 0.19 and the level sits 0.57 to 0.68 V over the supply range, 120 mV or more below the reference.
 
-- Pin sense. Mpin is a common-gate NMOS with its source on the vref pin and its gate on level_gate, which a replica diode (Mreplica, 3 nA) holds one V_GS above level. It works against one PMOS unit into pin_ok. While the pin is healthy Mpin is off and pin_ok sits at vdd with no current. When the pin falls below the level, the reference source itself drives Mpin's source, so pin_ok is pulled down with microamperes rather than a tail current. The watch asserts 5.0 to 6.2 ns after a lost pin.
+- Pin sense. Mpin is a common-gate NMOS with its source on the vref pin and its gate on level_gate, which a replica diode (Mreplica, 3 nA) holds one V_GS above level. It works against one PMOS unit into pin_ok. While the pin is healthy Mpin is off and pin_ok sits at vdd with no current. When the pin falls below the level, the reference source itself drives Mpin's source, so pin_ok is pulled down with microamperes rather than a tail current. The schematic asserts 5.0 to 6.2 ns after a lost pin.
 - Window. 80 rhigh units and 2.1 pF (the reference filter's cmim cell) copy the reference filter about five times slower, into the node slow. A micropower comparator, a PMOS pair with an NMOS mirror and one unit of tail, pulls settled down while vref runs more than about 54 mV above slow. The offset is set by the width ratio of the pair (Mlate_pin is four times Mlate_slow, n V_T ln 4 in weak inversion), so it is proportional to absolute temperature. It is about ten times the pair's random offset as estimated from the kit's A_VT (about 4.3 mV sigma with the mirror), and a window held closed by mismatch would hold reset for good. The ref_watch_level rows would then find no level, so their 30 mismatch samples at each corner also check that no sample's window is closed. After a late reference step the permit comes once slow is within 54 mV of vref, about 2.7 of its time constants later, when ref is within 20 uV of its final value.
 - Clear. Mpin_clear is a copy of Mpin whose current is mirrored into the node lost. lost drives Mclear, which empties the slow copy, so every outage of the pin restarts the whole delay, however short. lost is held low by a 95 nA iref mirror and rises only while Mpin_clear conducts. While watch_ok is high, Mlost_hold also ties the mirror's diode (lost_ref) to vdd. During a power-up the wiring of lost_ref draws the ramp current through that diode, and in the drawn cell this alone emptied the slow copy at fast_hot (design failure notes). Once the permit has come, the mirror stays off until the pin sense trips.
 - watch_ok is pin_ok AND settled, a CMOS NAND and inverter at the rated lengths.
@@ -48,6 +48,8 @@ The watch level is the node level of an rhigh string across vdd, 162 units above
 - Only the string, the bias diode, the replica and the window's tail draw current while the reference is healthy. pin_ok, settled and lost sit at a rail with their loads off.
 
 ## Timing
+
+The figures are the schematic's, from the testbenches below. The drawn watch is slower, both after a lost pin and after a late reference.
 
 | Case | Behaviour |
 |---|---|
